@@ -1,0 +1,1 @@
+include mk/ctrl.mk

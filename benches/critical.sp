@@ -1,0 +1,20 @@
+inibit critical: both values written and read on every word of row 15 and word column 3, whole macro
+.param segment=1
+.include ../cells/inibit_macro.spice
+.include ../build/inibit_ctrl.spice
+.include macro_harness.inc
+.include ../tests/cases/critical.inc
+
+.option method=gear
+.tran 5n {tstop} 0 1n
+
+* The case file sets cell_nodes, the Q node of every cell.
+.control
+run
+linearize $cell_nodes v(q0) v(q1) v(q2) v(q3)
+set wr_singlescale
+set wr_vecnames
+wrdata states.txt $cell_nodes v(q0) v(q1) v(q2) v(q3)
+quit
+.endc
+.end

@@ -1,0 +1,26 @@
+inibit power: seeded random reads and writes at 25 MHz, whole macro
+.param segment=1
+.include ../cells/inibit_macro.spice
+.include ../build/inibit_ctrl.spice
+.include macro_harness.inc
+.include ../tests/cases/power.inc
+
+.option method=gear
+.save i(vvdd) i(vvdda)
+.tran 5n {tstop} 0 1n
+
+* POWER
+* A source that delivers current reports it as negative.
+.meas tran ivdd avg i(vvdd) from=100n to={tstop}
+.meas tran ivdda avg i(vvdda) from=100n to={tstop}
+.meas tran power_uw param='-1e6 * vdd * (ivdd + ivdda)'
+
+.control
+run
+linearize $cell_nodes v(q0) v(q1) v(q2) v(q3)
+set wr_singlescale
+set wr_vecnames
+wrdata states.txt $cell_nodes v(q0) v(q1) v(q2) v(q3)
+quit
+.endc
+.end

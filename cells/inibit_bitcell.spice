@@ -1,0 +1,30 @@
+.subckt inibit_bitcell X XB Q QB CWL RWL RWLB RBL VDDM1 VDDM2 VDDA VSS
+
+* CORE
+* hvt pull-ups: the weakest pMOS, so the series write path wins, and 200x less leakage than svt at ff 70 C
+xpul Q QB VDDM1 VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpur QB Q VDDM2 VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdl Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdr QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* COLUMN ACCESS
+* minimum width keeps X small against Q, which bounds the charge shared when CWL rises on a half-selected cell
+xaxl Q CWL X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xaxr QB CWL XB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* READ PORT
+* inverter from QB on VDDA, so RBL = Q and the core never sees the bitline
+xrdp rbi QB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdn rbi QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrgn RBL RWL rbi VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrgp RBL RWLB rbi VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* WIRE ESTIMATES
+* this cell's share of each line that crosses it, about 3 um of metal at 0.13 fF/um
+crbl RBL VSS 0.4f
+ccwl CWL VSS 0.4f
+crwl RWL VSS 0.4f
+crwlb RWLB VSS 0.4f
+cvddm1 VDDM1 VSS 0.4f
+cvddm2 VDDM2 VSS 0.4f
+.ends inibit_bitcell
