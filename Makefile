@@ -1,1 +1,45 @@
+SHELL := /bin/bash
+SIGNOFF ?= signoff
+CONFIG := signoff/inibit.toml
+CORNER ?= tt
+SAMPLES ?= 200
+PYTHON ?= python3
+
 include mk/ctrl.mk
+
+.PHONY: all build typ margins mc test tile model logic clean
+
+all: build
+
+build: build/inibit_ctrl.spice
+	$(PYTHON) tools/gen_levels.py --check
+	$(PYTHON) tools/stimulus.py --check
+
+# MAIN JOB
+# the whole array writes and reads a checkerboard and its inverse, four segments at tt
+typ: build
+	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt
+
+# CELL MARGINS
+margins: build
+	$(SIGNOFF) sim $(CONFIG) write_margin hold_colhalf margins --corner $(CORNER) --samples 0
+
+# Mismatch runs write their table into runs/, which is committed with the results.
+mc: build
+	mkdir -p runs
+	$(SIGNOFF) sim $(CONFIG) write_margin hold_colhalf margins --corner $(CORNER) --samples $(SAMPLES) \
+		| tee runs/mc_$(CORNER).log; status=$${PIPESTATUS[0]}; \
+	cp build/signoff/inibit.sim.write_margin+hold_colhalf+margins/spec/table.md runs/mc_$(CORNER).md; exit $$status
+
+# WHAT CI RUNS
+test: build
+	$(PYTHON) -m pytest -q tests
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# PARTS NOT BUILT YET
+tile model logic:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -6,7 +6,7 @@ inibit checkerboard: every word written and read back, checkerboard then inverse
 .include ../tests/cases/checkerboard.inc
 
 .option method=gear
-.tran 5n {tstop} 0 1n
+.tran 5n {tstop} 0 1n uic
 
 * The case file sets cell_nodes, the Q node of every cell.
 .control

@@ -6,7 +6,7 @@ inibit critical: both values written and read on every word of row 15 and word c
 .include ../tests/cases/critical.inc
 
 .option method=gear
-.tran 5n {tstop} 0 1n
+.tran 5n {tstop} 0 1n uic
 
 * The case file sets cell_nodes, the Q node of every cell.
 .control

@@ -38,3 +38,11 @@ cq2 q2 0 10f
 xout_q3 q3 0 0 vddb vddb qload3 sky130_fd_sc_hd__buf_2
 cload_q3 qload3 0 1f
 cq3 q3 0 10f
+
+* START STATE OF THE RAILS
+* The decks start with uic, which skips an operating point that took minutes on this netlist, so the
+* virtual rails start at VDDA with the cells rather than charging from 0 under them.
+.ic v(xdut.xarray.vddm1_0)={vdd} v(xdut.xarray.vddm2_0)={vdd} v(xdut.xarray.vddm1_1)={vdd} v(xdut.xarray.vddm2_1)={vdd} v(xdut.xarray.vddm1_2)={vdd} v(xdut.xarray.vddm2_2)={vdd} v(xdut.xarray.vddm1_3)={vdd} v(xdut.xarray.vddm2_3)={vdd}
+.ic v(xdut.xarray.vddm1_4)={vdd} v(xdut.xarray.vddm2_4)={vdd} v(xdut.xarray.vddm1_5)={vdd} v(xdut.xarray.vddm2_5)={vdd} v(xdut.xarray.vddm1_6)={vdd} v(xdut.xarray.vddm2_6)={vdd} v(xdut.xarray.vddm1_7)={vdd} v(xdut.xarray.vddm2_7)={vdd}
+.ic v(xdut.xarray.vddm1_8)={vdd} v(xdut.xarray.vddm2_8)={vdd} v(xdut.xarray.vddm1_9)={vdd} v(xdut.xarray.vddm2_9)={vdd} v(xdut.xarray.vddm1_10)={vdd} v(xdut.xarray.vddm2_10)={vdd} v(xdut.xarray.vddm1_11)={vdd} v(xdut.xarray.vddm2_11)={vdd}
+.ic v(xdut.xarray.vddm1_12)={vdd} v(xdut.xarray.vddm2_12)={vdd} v(xdut.xarray.vddm1_13)={vdd} v(xdut.xarray.vddm2_13)={vdd} v(xdut.xarray.vddm1_14)={vdd} v(xdut.xarray.vddm2_14)={vdd} v(xdut.xarray.vddm1_15)={vdd} v(xdut.xarray.vddm2_15)={vdd}

@@ -7,7 +7,7 @@ inibit power: seeded random reads and writes at 25 MHz, whole macro
 
 .option method=gear
 .save i(vvdd) i(vvdda)
-.tran 5n {tstop} 0 1n
+.tran 5n {tstop} 0 1n uic
 
 * POWER
 * A source that delivers current reports it as negative.

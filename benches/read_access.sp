@@ -6,7 +6,7 @@ inibit read_access: write and read 1111 and 0000 at the far word (15, 3), whole 
 .include ../tests/cases/read_access.inc
 
 .option method=gear
-.tran 5n {tstop} 0 0.1n
+.tran 5n {tstop} 0 0.25n uic
 
 * tacc.txt keeps every time point for the access time.
 .control

@@ -11,7 +11,7 @@ inibit standby: supply currents with every window closed, for all 0, all 1 and c
 .csparam supply={vdd}
 .option method=gear
 .save i(vvdd) i(vvdda)
-.tran 5n {tstop} 0 1n
+.tran 5n {tstop} 0 1n uic
 
 .control
 set wr_singlescale

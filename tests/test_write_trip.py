@@ -106,7 +106,7 @@ def test_circuit_failure(tmp_path, outcomes, message):
     ("", "empty"),
     ("level_v q_v qb_v\n0.1 0.02 1.08\n0.2 0.02\n", "columns where the first row has"),
     ("0.1 0.02\n0.2 0.02\n", "at least 3"),
-    ("0.1 0.02 1.08 0\n0.2 0.02 1.08 0\n", "exactly three"),
+    ("0.1 0.02 1.08 0 9\n0.2 0.02 1.08 0 9\n", "three or four"),
 ])
 def test_bad_file(tmp_path, content, message):
     bad = tmp_path / "bad.txt"
@@ -130,3 +130,20 @@ def test_bad_arguments(tmp_path, arguments):
     assert result.returncode == 2
     assert result.stdout == ""
     assert "error" in result.stderr
+
+
+# DISTURBED CELLS
+
+def test_disturbed_trial_is_a_failure(tmp_path):
+    # written at every level, but at 0.25 V and above another cell lost its data, so the trip is 0.2 V
+    rows = [f"{level} 0.02 {VDD - 0.02} {int(level >= 0.25)}" for level in LEVELS]
+    path = tmp_path / "t0.txt"
+    path.write_text("\n".join(rows) + "\n")
+    assert figures(run("--vdd", VDD, "--trials", f"{path}:0")) == pytest.approx({"wm0_mv": 200.0, "wm_mv": 200.0})
+
+
+def test_every_trial_disturbed_trips_nothing(tmp_path):
+    path = tmp_path / "t1.txt"
+    path.write_text("\n".join(f"{level} {VDD - 0.02} 0.02 3" for level in LEVELS) + "\n")
+    result = run("--vdd", VDD, "--trials", f"{path}:1")
+    assert result.returncode == 1 and "no level trips" in result.stderr and not result.stdout

@@ -186,6 +186,8 @@ def waveforms(operations, stop, setup_hold, setup, hold, clock_stops=None):
     for index, operation in enumerate(operations):
         start = rise_time(index)
         levels = operation_inputs(operation, levels)
+        # Outside the setup/hold window every input carries its inverse, so a latch that samples too early or too
+        # late takes a wrong value. The inverse of CEN low is high, so the inverse is never an access.
         if setup_hold:
             steps = [(start - INPUT_LEAD, 1), (start - setup - EDGE, 0), (start + hold, 1)]
         else:

@@ -10,16 +10,17 @@ from wrdata import WrdataError, read_table
 DESCRIPTION = """\
 Write margin from a series of transient write trials.
 
-Each --trials FILE:VALUE names a file with one row a trial and three columns,
-as wrdata writes them (a header line is optional, values in volts):
+Each --trials FILE:VALUE names a file with one row a trial and three or four
+columns, as wrdata writes them (a header line is optional, values in volts):
 
-    level_v  q_v  qb_v
+    level_v  q_v  qb_v  [disturbed]
 
 level_v is the level of the low write bitline, and q_v and qb_v are Q and QB at
-the end of the write window. VALUE (0 or 1) is the value written. A trial
-succeeded when the cell holds VALUE at the end, that is q < vdd/2 < qb for 0
-and q > vdd/2 > qb for 1. Anything else, both nodes on one side included, is a
-failure.
+the end of the write window. disturbed, where given, counts the other cells of
+the column and row that lost their data in that trial. VALUE (0 or 1) is the
+value written. A trial succeeded when the cell holds VALUE at the end, that is
+q < vdd/2 < qb for 0 and q > vdd/2 > qb for 1, and no other cell was disturbed.
+Anything else, both nodes on one side included, is a failure.
 
 The trip level of a file is the highest successful level below its lowest
 failed level. Successes above the lowest failure are reported on stderr and do
@@ -53,15 +54,17 @@ def trip_level(path, value, vdd):
         _, data = read_table(path, min_columns=3)
     except WrdataError as error:
         raise InputError(str(error)) from None
-    if data.shape[1] != 3:
-        raise InputError(f"{path}: {data.shape[1]} columns, a trial file holds exactly three (level_v, q_v, qb_v)")
+    if data.shape[1] not in (3, 4):
+        raise InputError(f"{path}: {data.shape[1]} columns, a trial file holds three or four (level_v, q_v, qb_v, disturbed)")
 
-    level, q, qb = data.T
+    level, q, qb = data.T[:3]
+    disturbed = data.T[3] if data.shape[1] == 4 else np.zeros_like(level)
     half = vdd / 2
     if value == 0:
         held = (q < half) & (half < qb)
     else:
         held = (q > half) & (half > qb)
+    held &= disturbed == 0
 
     if not held.any():
         raise CircuitError(f"{path}: no level trips: no trial from {level.min():.4g} V to {level.max():.4g} V wrote {value}")

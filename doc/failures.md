@@ -1,0 +1,15 @@
+# Design failures
+
+Each entry is a failure met while the first cut was brought up, with its cause and the fix that went in.
+
+## Controller latches opened late at ss
+
+- Seen in: the controller smoke deck (benches/ctrl_smoke.sp) at ss, 1.1 V, 0 C. RD settled 14.1 ns after CLK fall, leaving about 6 ns of the 20 ns low phase for predecode.
+- Cause: one x1 NOR3 (CLK and the two window feedbacks) drives the gates of all twelve input latches. Its pull-ups are high-Vt devices in series, and at ss and 1.1 V the net took 11.7 ns from 10% to 90%.
+- Fix: the synthesis script maps that gate to sky130_fd_sc_hd__nor3_4 and stops the build if the mapping ever changes.
+
+## The write margin does not depend on the differential-VDD assist
+
+- Seen in: write_margin at sf, 1.1 V, with the assist rails swapped, with the switch gates swapped and with the follower drawn to ground (runs in scratch copies, not committed). The margin stayed within 2% of the intact design (318 mV at 0 C).
+- Cause: the shared write pair drives both internal nodes. With WBLB high, XB follows to about VDD - Vtn and AXR pulls QB up while the series pair pulls Q down, so the write is won from both sides. A rail only sags while a pull-up of the written cell conducts, which lasts a few hundred picoseconds.
+- Fix: none needed for the limit. The assist stays, because its sag is bounded and it costs no hold margin. A planted fault in the assist therefore fails the column-half hold row, not the write margin row.
