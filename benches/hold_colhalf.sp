@@ -83,11 +83,11 @@ if flips + write_errors = 0
     end
     alter rforceq = 1m
     alter rforceqb = 1t
-    dc vforceq 0 $vs 5m
+    dc vforceq 0 $vs 10m
     wrdata butterfly_q$side v(bqb)
     alter rforceq = 1t
     alter rforceqb = 1m
-    dc vforceqb 0 $vs 5m
+    dc vforceqb 0 $vs 10m
     wrdata butterfly_qb$side v(bq)
   end
 else

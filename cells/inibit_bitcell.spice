@@ -14,11 +14,11 @@ xaxr QB CWL XB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 
 * READ PORT
 * inverter from QB on VDDA, so RBL = Q and the core never sees the bitline
-* svt pMOS at 0.18 um: an hvt pair gave 2 uA at ss 0 C and RBL took 20 ns to rise; the longer L keeps its off current near 0.3 nA at ff 70 C
-xrdp rbi QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* svt pMOS: an hvt pair gave 2 uA at ss 0 C and RBL took 20 ns to rise. The inverter pMOS is at 0.18 um, which keeps its off current from VDDA near 0.3 nA at ff 70 C
+xrdp rbi QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdn rbi QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrgn RBL RWL rbi VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrgp RBL RWLB rbi VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrgp RBL RWLB rbi VDDA sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE ESTIMATES
 * this cell's share of each line that crosses it, about 3 um of metal at 0.13 fF/um

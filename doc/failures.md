@@ -13,3 +13,11 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Seen in: write_margin at sf, 1.1 V, with the assist rails swapped, with the switch gates swapped and with the follower drawn to ground (runs in scratch copies, not committed). The margin stayed within 2% of the intact design (318 mV at 0 C).
 - Cause: the shared write pair drives both internal nodes. With WBLB high, XB follows to about VDD - Vtn and AXR pulls QB up while the series pair pulls Q down, so the write is won from both sides. A rail only sags while a pull-up of the written cell conducts, which lasts a few hundred picoseconds.
 - Fix: none needed for the limit. The assist stays, because its sag is bounded and it costs no hold margin. A planted fault in the assist therefore fails the column-half hold row, not the write margin row.
+
+## Read of 1 failed at ss
+
+- Seen in: read_access at ss, 1.1 V, 0 C. The write of 1111 into word (15, 3) took, but Q stayed at 0000.
+- Cause, first: the read port used high-Vt pMOS devices (inverter and transmission gate), which give about 2 uA at ss and 0 C. RBL took 20 ns to rise from mid-rail.
+- Fix, first: both read-port pMOS devices are standard-Vt at L = 0.18 um and W = 1 um. The longer L keeps their off current near 0.3 nA each at ff, 70 C, inside the leakage budget.
+- Cause, second: with RBL fixed, DL still stopped at 0.52 V. The keeper of the data line (L = 1 um) was as strong as the series pMOS stack of the tristate buffer at ss and 0 C.
+- Fix, second: keeper at L = 2 um, and the buffer's pMOS stack at W = 3 um.
