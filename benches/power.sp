@@ -5,7 +5,8 @@ inibit power: seeded random reads and writes at 25 MHz, whole macro
 .include macro_harness.inc
 .include ../tests/cases/power.inc
 
-.option method=gear
+* KLU runs the transient of this netlist about twice as fast as the default sparse solver.
+.option method=gear klu
 .save i(vvdd) i(vvdda)
 .tran 5n {tstop} 0 1n uic
 
@@ -21,6 +22,7 @@ linearize $cell_nodes v(q0) v(q1) v(q2) v(q3)
 set wr_singlescale
 set wr_vecnames
 wrdata states.txt $cell_nodes v(q0) v(q1) v(q2) v(q3)
+* Without quit, ngspice -b runs the analysis a second time after the block.
 quit
 .endc
 .end

@@ -9,7 +9,8 @@ inibit standby: supply currents with every window closed, for all 0, all 1 and c
 .csparam window_start={tstop - 50n}
 .csparam window_end={tstop}
 .csparam supply={vdd}
-.option method=gear
+* KLU runs the transient of this netlist about twice as fast as the default sparse solver.
+.option method=gear klu
 .save i(vvdd) i(vvdda)
 .tran 5n {tstop} 0 1n uic
 
@@ -68,6 +69,7 @@ else
   let macro_na = $worst_total
   print leak_na_per_bit macro_na
 end
+* Without quit, ngspice -b runs the analysis a second time after the block.
 quit
 .endc
 .end

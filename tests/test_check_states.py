@@ -193,6 +193,14 @@ def test_unknown_segment(tmp_path, ops):
     assert "segment 3" in done.stderr
 
 
+def test_segment_written_as_a_whole_float(tmp_path, ops):
+    done, counts = check(ops, write_table(tmp_path / "states.txt", table()), segment="1.0")
+    assert done.returncode == 0, done.stderr
+    assert counts["errors"] == 0
+    done, counts = check(ops, tmp_path / "states.txt", segment="1.5")
+    assert done.returncode == 2 and counts == {}
+
+
 def test_sample_outside_the_table(tmp_path, ops):
     rows = [row for row in table() if row[0] < 200e-9]
     done, counts = check(ops, write_table(tmp_path / "states.txt", rows))

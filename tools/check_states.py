@@ -34,6 +34,17 @@ def plain(name):
 
 # INPUTS
 
+def segment_number(text):
+    # A swept condition reaches the post as a float ("1.0"), so whole floats are taken too.
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a segment number") from None
+    if not value.is_integer():
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole segment number")
+    return int(value)
+
+
 def load_segment(path, number):
     path = Path(path)
     if not path.is_file():
@@ -167,7 +178,7 @@ def main(argv=None):
         description="Compare the cell states and Q of a whole-macro run (a wrdata table) with the operations of its case file, "
                     "and print read_errors, flips, write_errors and errors.")
     parser.add_argument("--ops", required=True, help="the case's .ops.json")
-    parser.add_argument("--segment", required=True, type=int, help="the segment (or standby pattern) that was run")
+    parser.add_argument("--segment", required=True, type=segment_number, help="the segment (or standby pattern) that was run")
     parser.add_argument("--states", required=True, help="wrdata table with a header: time, the 256 cell Q nodes and q0..q3")
     parser.add_argument("--vdd", required=True, type=float, help="supply in volts; logic 1 is above vdd/2")
     arguments = parser.parse_args(argv)

@@ -1,0 +1,65 @@
+# inibit datasheet
+
+inibit is a 64-word by 4-bit single-port SRAM macro in SKY130 (sky130A, logic
+design rules, no SRAM special devices). A word is written or read on the rising
+edge of CLK. The columns are interleaved four ways, so the bits of one word sit
+in columns 4b + w, and no half-selected cell is disturbed by a write.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock, 25 MHz, 50% duty; the rising edge starts an access |
+| CEN | input | chip enable, active low |
+| WEN | input | write enable, active low (0 writes, 1 reads) |
+| A0 to A5 | input | word address; A5 to A2 select the row, A1 and A0 the word column |
+| D0 to D3 | input | write data |
+| Q0 to Q3 | output | read data, valid t_acc after CLK rise of a read and held until the next read; 0 after reset |
+| RSTN | input | asynchronous reset, active low: both windows closed, Q = 0 |
+| VDD | supply | periphery and controller, 1.1 to 1.3 V |
+| VDDA | supply | array rails and read ports; tied to VDD in use, brought out so that array leakage can be measured |
+| VSS | ground | |
+
+## Operation
+
+While CLK is low, latches in the controller take CEN, WEN, A and D, and the
+row and column addresses are predecoded. The latches open only after both
+windows have closed, so a new address cannot reach a driver while the previous
+access is still open. At CLK rise the latches close and the window gate opens
+the read window (RDEN) or the write window (WREN) for the high phase.
+
+- Read: the selected row's RWL and RWLB open the transmission gates of its 16
+  cells, each of which drives its own read bitline to the rail. The tristate
+  buffer of the selected word column drives the data line of each bit, and Q
+  follows it. No bitline is precharged.
+- Write: WWL of the row and CWL of the column open the series write path of
+  the four cells of the word only. The write drivers hold WBL = D and WBLB = !D
+  whenever the pair's column wordlines are low. The differential-VDD generator
+  of each written column lowers the supply of the pull-up that the write must
+  overcome.
+
+Timing rules:
+
+| rule | value | source |
+|---|---|---|
+| clock period, low and high phase | 40 ns, 20 ns each | specification |
+| input setup to CLK rise (A, D, CEN, WEN) | 10 ns | critical bench, inputs valid only from 10 ns before to 2 ns after the rise |
+| input hold after CLK rise | 2 ns | the same bench |
+| CEN after RSTN release | high through the first CLK rise after release | controller design |
+
+```
+ CLK   ____/~~~~~~~~~\_________/~~~~~~~~~\_____
+ A,D   ==X=====valid=====X==========
+            |<- 10 ns ->|<2>|
+ RDEN  _____/~~~~~~~~~\_________ (read window, high phase only)
+ Q     ===========X==== data ================
+            |<t_acc>|
+```
+
+## Figures
+
+FIGURES_TABLE
+
+Figures are from the schematic netlists with estimated wire loads; no block is
+drawn yet, so none is extracted. The cell area is not known until the tile is
+drawn.
