@@ -69,29 +69,27 @@ let write_errors = $missedcount
 print flips write_errors
 
 * BUTTERFLIES
-* one with VDDM1 at the low point of the write of 0, one with VDDM2 at that of the write of 1
-if flips + write_errors = 0
-  foreach side 1 2
-    alter vbvddm1 dc = $vs
-    alter vbvddm2 dc = $vs
-    if $side = 1
-      let rail = $vs - $sag0 / 1000
-      alter vbvddm1 dc = $&rail
-    else
-      let rail = $vs - $sag1 / 1000
-      alter vbvddm2 dc = $&rail
-    end
-    alter rforceq = 1m
-    alter rforceqb = 1t
-    dc vforceq 0 $vs 10m
-    wrdata butterfly_q$side v(bqb)
-    alter rforceq = 1t
-    alter rforceqb = 1m
-    dc vforceqb 0 $vs 10m
-    wrdata butterfly_qb$side v(bq)
+* one with VDDM1 at the low point of the write of 0, one with VDDM2 at that of the write of 1;
+* upsets in the writes go to disturbed.txt, and any upset scores the sample at -vdd
+echo "$flipcount $missedcount" > disturbed.txt
+foreach side 1 2
+  alter vbvddm1 dc = $vs
+  alter vbvddm2 dc = $vs
+  if $side = 1
+    let rail = $vs - $sag0 / 1000
+    alter vbvddm1 dc = $&rail
+  else
+    let rail = $vs - $sag1 / 1000
+    alter vbvddm2 dc = $&rail
   end
-else
-  echo "hold_colhalf: a half-selected cell flipped or the write failed, so no margin is measured"
+  alter rforceq = 1m
+  alter rforceqb = 1t
+  dc vforceq 0 $vs 10m
+  wrdata butterfly_q$side v(bqb)
+  alter rforceq = 1t
+  alter rforceqb = 1m
+  dc vforceqb 0 $vs 10m
+  wrdata butterfly_qb$side v(bq)
 end
 let sag_mv = max($sag0, $sag1)
 print sag_mv

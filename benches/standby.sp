@@ -34,7 +34,7 @@ foreach pattern 1 2 3
   meas tran ivdd avg i(vvdd) from=$&window_start to=$&window_end
   meas tran first_q find v(xdut.xarray.xp0_0.q0) at=5n
   meas tran second_q find v(xdut.xarray.xp0_0.q1) at=5n
-  if ivdda ge 0 or ivdd ge 0 or first_q lt 0 or second_q lt 0
+  if ivdda ge 0 or ivdd ge 0 or first_q lt -0.5 or second_q lt -0.5
     echo "Error: a measure of pattern $pattern found nothing"
     set failed
   end

@@ -88,5 +88,7 @@ foreach value 0 1
 end
 let sag_mv = max($sag0, $sag1)
 print sag_mv
+* without quit, batch mode runs the .tran line once more after this block
+quit
 .endc
 .end

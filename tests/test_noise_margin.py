@@ -191,3 +191,26 @@ def test_bad_sweep(tmp_path, option, content, message):
     assert result.returncode == 2
     assert message in result.stderr and "bad.txt" in result.stderr
     assert result.stdout == ""
+
+
+# CELLS UPSET BEFORE THE BUTTERFLY
+
+@pytest.mark.parametrize("counts, expected", [("0 0\n", 500.0), ("1 0\n", -1100.0), ("0 2\n", -1100.0)])
+def test_disturbed_cells_score_minus_vdd(tmp_path, counts, expected):
+    q_file = write_sweep(tmp_path / "q.txt", *step(0.5, 1.0, 1.0))
+    qb_file = write_sweep(tmp_path / "qb.txt", *step(0.5, 1.0, 1.0, seed=1))
+    counts_file = tmp_path / "disturbed.txt"
+    counts_file.write_text(counts)
+    result = figures(run("--q-sweep", q_file, "--qb-sweep", qb_file, "--disturbed", counts_file, "--vdd", 1.1))
+    assert result == pytest.approx({"snm_mv": expected})
+
+
+@pytest.mark.parametrize("counts", [None, "", "one\n", "-1\n", "0.5\n"])
+def test_bad_disturbed_file(tmp_path, counts):
+    q_file = write_sweep(tmp_path / "q.txt", *step(0.5, 1.0, 1.0))
+    qb_file = write_sweep(tmp_path / "qb.txt", *step(0.5, 1.0, 1.0, seed=1))
+    counts_file = tmp_path / "disturbed.txt"
+    if counts is not None:
+        counts_file.write_text(counts)
+    result = run("--q-sweep", q_file, "--qb-sweep", qb_file, "--disturbed", counts_file, "--vdd", 1.1)
+    assert result.returncode == 2 and "disturbed.txt" in result.stderr and not result.stdout

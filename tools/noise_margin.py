@@ -26,6 +26,11 @@ adds NAME_q1 (lobe with Q high) and NAME_q0 (lobe with Q low). Several
 butterflies (--q-sweep and --qb-sweep repeated, paired in order) give the worst
 of each over all of them.
 
+--disturbed FILE names a file holding counts of cells that lost their data (or
+writes that failed) in the transient that set the conditions of the butterfly.
+Any count above zero scores every lobe at minus --vdd: the cell did not hold,
+so one such sample fails a statistic over samples as well as a worst case.
+
 A curve must be a function of Q - QB, so a transfer curve may nowhere rise with
 a slope of 1 or more. Exit status 2, with a message on stderr and no figure
 printed, means a file is missing, empty, garbled or not such a curve.
@@ -123,6 +128,19 @@ def lobes(curve_a, curve_b):
 
 # COMMAND LINE
 
+def disturbed_count(path):
+    try:
+        words = open(path).read().split()
+        counts = [float(word) for word in words]
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror.lower()}") from None
+    except ValueError:
+        raise InputError(f"{path}: not a list of counts") from None
+    if not counts or any(count < 0 or count != int(count) for count in counts):
+        raise InputError(f"{path}: expected one or more whole counts of 0 or more")
+    return int(sum(counts))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -131,7 +149,11 @@ def main(argv=None):
     parser.add_argument("--qb-sweep", required=True, action="append", metavar="FILE", help="V(QB) forced, V(Q)")
     parser.add_argument("--name", default="snm_mv", help="figure name (default snm_mv)")
     parser.add_argument("--lobes", action="store_true", help="also print NAME_q1 and NAME_q0")
+    parser.add_argument("--disturbed", metavar="FILE", help="counts of cells upset in the transient before the butterfly")
+    parser.add_argument("--vdd", type=float, metavar="V", help="supply in volts, with --disturbed")
     args = parser.parse_args(argv)
+    if args.disturbed and not (args.vdd and args.vdd > 0):
+        parser.error("--disturbed needs --vdd, a positive supply in volts")
     if not re.fullmatch(r"[A-Za-z_]\w*", args.name):
         parser.error(f"--name {args.name!r}: a figure name is a single word")
     if len(args.q_sweep) != len(args.qb_sweep):
@@ -155,6 +177,17 @@ def main(argv=None):
 
     q1 = 1000.0 * min(result[0] for result in found)
     q0 = 1000.0 * min(result[1] for result in found)
+
+    if args.disturbed:
+        try:
+            upset = disturbed_count(args.disturbed)
+        except InputError as error:
+            print(f"noise_margin: {error}", file=sys.stderr)
+            return 2
+        if upset:
+            print(f"noise_margin: {args.disturbed}: {upset} cells upset in the transient, so every lobe is scored at -vdd",
+                  file=sys.stderr)
+            q1 = q0 = -1000.0 * args.vdd
     print(f"{args.name} = {min(q1, q0):.3f}")
     if args.lobes:
         print(f"{args.name}_q1 = {q1:.3f}")
