@@ -4,6 +4,8 @@ CONFIG := signoff/inibit.toml
 CORNER ?= tt
 SAMPLES ?= 200
 PYTHON ?= python3
+# A whole-macro ngspice run holds about 3.3 GB, so six at a time fit in 24 GB.
+JOBS ?= 6
 
 include mk/ctrl.mk
 
@@ -18,7 +20,7 @@ build: build/inibit_ctrl.spice
 # MAIN JOB
 # the whole array writes and reads a checkerboard and its inverse, four segments at tt
 typ: build
-	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt
+	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt -j $(JOBS)
 
 # CELL MARGINS
 margins: build
@@ -34,7 +36,7 @@ mc: build
 # WHAT CI RUNS
 test: build
 	$(PYTHON) -m pytest -q tests
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	status=0; $(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # PARTS NOT BUILT YET

@@ -70,7 +70,7 @@ print flips write_errors
 
 * BUTTERFLIES
 * one with VDDM1 at the low point of the write of 0, one with VDDM2 at that of the write of 1;
-* upsets in the writes go to disturbed.txt, and any upset scores the sample at -vdd
+* upsets in the writes go to disturbed.txt, and any upset lowers the sample by vdd
 echo "$flipcount $missedcount" > disturbed.txt
 foreach side 1 2
   alter vbvddm1 dc = $vs

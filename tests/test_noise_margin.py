@@ -195,8 +195,9 @@ def test_bad_sweep(tmp_path, option, content, message):
 
 # CELLS UPSET BEFORE THE BUTTERFLY
 
-@pytest.mark.parametrize("counts, expected", [("0 0\n", 500.0), ("1 0\n", -1100.0), ("0 2\n", -1100.0)])
-def test_disturbed_cells_score_minus_vdd(tmp_path, counts, expected):
+# 500 mV butterfly less 1100 mV of supply where a cell was upset
+@pytest.mark.parametrize("counts, expected", [("0 0\n", 500.0), ("1 0\n", -600.0), ("0 2\n", -600.0)])
+def test_disturbed_cells_lower_by_vdd(tmp_path, counts, expected):
     q_file = write_sweep(tmp_path / "q.txt", *step(0.5, 1.0, 1.0))
     qb_file = write_sweep(tmp_path / "qb.txt", *step(0.5, 1.0, 1.0, seed=1))
     counts_file = tmp_path / "disturbed.txt"

@@ -28,8 +28,9 @@ of each over all of them.
 
 --disturbed FILE names a file holding counts of cells that lost their data (or
 writes that failed) in the transient that set the conditions of the butterfly.
-Any count above zero scores every lobe at minus --vdd: the cell did not hold,
-so one such sample fails a statistic over samples as well as a worst case.
+Any count above zero lowers every lobe by --vdd: the cell did not hold, so one
+such sample fails a statistic over samples as well as a worst case, while the
+figure still moves with the butterfly from sample to sample.
 
 A curve must be a function of Q - QB, so a transfer curve may nowhere rise with
 a slope of 1 or more. Exit status 2, with a message on stderr and no figure
@@ -185,9 +186,10 @@ def main(argv=None):
             print(f"noise_margin: {error}", file=sys.stderr)
             return 2
         if upset:
-            print(f"noise_margin: {args.disturbed}: {upset} cells upset in the transient, so every lobe is scored at -vdd",
+            print(f"noise_margin: {args.disturbed}: {upset} cells upset in the transient, so every lobe is lowered by vdd",
                   file=sys.stderr)
-            q1 = q0 = -1000.0 * args.vdd
+            q1 -= 1000.0 * args.vdd
+            q0 -= 1000.0 * args.vdd
     print(f"{args.name} = {min(q1, q0):.3f}")
     if args.lobes:
         print(f"{args.name}_q1 = {q1:.3f}")
