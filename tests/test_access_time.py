@@ -1,12 +1,8 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-TOOL = Path(__file__).resolve().parents[1] / "tools" / "access_time.py"
+from tooling import figures, run_tool
+
 VDD = 1.1
 CLOCK_RISES = (40.0, 80.0, 120.0)
 
@@ -14,15 +10,7 @@ CLOCK_RISES = (40.0, 80.0, 120.0)
 # HELPERS
 
 def run(*args):
-    # Keep numpy to one thread, because OpenBLAS otherwise starts one a core for each tiny run.
-    env = {**os.environ, "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
-    return subprocess.run([sys.executable, str(TOOL), *map(str, args)], capture_output=True, text=True, timeout=30, env=env)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = (line.split("=") for line in result.stdout.splitlines())
-    return {name.strip(): float(value) for name, value in pairs}
+    return run_tool("access_time.py", *args)
 
 
 def clock(rises=CLOCK_RISES, period=40.0):

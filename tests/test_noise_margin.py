@@ -1,12 +1,8 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-TOOL = Path(__file__).resolve().parents[1] / "tools" / "noise_margin.py"
+from tooling import figures, run_tool
+
 
 
 # HELPERS
@@ -22,15 +18,7 @@ def write_sweep(path, forced, measured, header=None, shuffle_seed=None):
 
 
 def run(*args):
-    # Keep numpy to one thread, because OpenBLAS otherwise starts one a core for each tiny run.
-    env = {**os.environ, "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
-    return subprocess.run([sys.executable, str(TOOL), *map(str, args)], capture_output=True, text=True, timeout=30, env=env)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = (line.split("=") for line in result.stdout.splitlines())
-    return {name.strip(): float(value) for name, value in pairs}
+    return run_tool("noise_margin.py", *args)
 
 
 def step(threshold, high, top, seed=0, low=0.0):

@@ -1,12 +1,8 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-TOOL = Path(__file__).resolve().parents[1] / "tools" / "write_trip.py"
+from tooling import figures, run_tool
+
 VDD = 1.1
 LEVELS = [round(0.05 * step, 2) for step in range(11)]
 
@@ -14,15 +10,7 @@ LEVELS = [round(0.05 * step, 2) for step in range(11)]
 # HELPERS
 
 def run(*args):
-    # Keep numpy to one thread, because OpenBLAS otherwise starts one a core for each tiny run.
-    env = {**os.environ, "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
-    return subprocess.run([sys.executable, str(TOOL), *map(str, args)], capture_output=True, text=True, timeout=30, env=env)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = (line.split("=") for line in result.stdout.splitlines())
-    return {name.strip(): float(value) for name, value in pairs}
+    return run_tool("write_trip.py", *args)
 
 
 def written(value):
