@@ -29,7 +29,7 @@ margins: build
 # Mismatch runs write their table into runs/, which is committed with the results.
 mc: build
 	mkdir -p runs
-	$(SIGNOFF) sim $(CONFIG) write_margin hold_colhalf margins --corner $(CORNER) --samples $(SAMPLES) \
+	$(SIGNOFF) sim $(CONFIG) write_margin hold_colhalf margins --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
 		| tee runs/mc_$(CORNER).log; status=$${PIPESTATUS[0]}; \
 	cp build/signoff/inibit.sim.write_margin+hold_colhalf+margins/spec/table.md runs/mc_$(CORNER).md; exit $$status
 
