@@ -58,8 +58,25 @@ Timing rules:
 
 ## Figures
 
-FIGURES_TABLE
+All figures are from the schematic netlists with estimated wire loads, in the
+`signoff run` of CI on 2026-12-24 (the run that the README's table names).
 
-Figures are from the schematic netlists with estimated wire loads; no block is
-drawn yet, so none is extracted. The cell area is not known until the tile is
-drawn.
+| figure | value | condition | limit |
+|---|---|---|---|
+| read access, CLK rise to Q | 8.54 ns (read of 1; read of 0 faster) | ss, 1.1 V, 0 C, far word (15, 3) | at most 10 ns |
+| write margin, low write bitline level | 305 mV at 0 C, 389 mV at 70 C | sf, 1.1 V | at least 120 mV |
+| rail sag of a write | 101 mV at 0 C, 103 mV at 70 C | sf, 1.1 V | none (100 to 250 mV aimed) |
+| column-half-selected hold margin | 231 mV as mean - 3 sigma over 50 samples (mean 303 mV, sigma 24 mV) | fs, 1.1 V, 70 C | at least 100 mV |
+| critical row and column | 0 wrong reads, 0 flips | every corner, setup 10 ns, hold 2 ns | 0 |
+| checkerboard and inverse | 0 errors | tt, 1.2 V, 27 C | 0 |
+| standby leakage of VDDA | 0.97 nA a bit (worst pattern: all 1) | ff, 1.3 V, 70 C | at most 2 nA |
+| standby current, VDD and VDDA | 1.58 uA | ff, 1.3 V, 70 C | none |
+| power, random reads and writes | 17.7 uW | tt, 1.2 V, 27 C, 25 MHz | at most 70 uW |
+| checkerboard at 1.0 V (stretch) | 144 to 176 errors a segment, unmet | ss, 1.0 V, 0 C | 0 |
+| write margin at 0.9 V (stretch) | 181 mV | tt, 0.9 V, 27 C | at least 60 mV |
+
+At 1.0 V, ss, 0 C, writes of 1 fail and reads of 1 return 0; the cause has not
+been analysed yet.
+
+No block is drawn yet, so no figure is extracted and the cell area is not
+known until the tile is drawn.
