@@ -31,7 +31,8 @@ mc: build
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) write_margin hold_colhalf margins --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
 		| tee runs/mc_$(CORNER).log; status=$${PIPESTATUS[0]}; \
-	cp build/signoff/inibit.sim.write_margin+hold_colhalf+margins/spec/table.md runs/mc_$(CORNER).md; exit $$status
+	{ echo "Written by make mc CORNER=$(CORNER) SAMPLES=$(SAMPLES) from the table of signoff sim; the per-bench spread is in runs/mc_$(CORNER).log."; echo; \
+	cat build/signoff/inibit.sim.write_margin+hold_colhalf+margins/spec/table.md; } > runs/mc_$(CORNER).md; exit $$status
 
 # WHAT CI RUNS
 test: build

@@ -80,3 +80,21 @@ been analysed yet.
 
 No block is drawn yet, so no figure is extracted and the cell area is not
 known until the tile is drawn.
+
+## Mismatch
+
+`make mc CORNER=fs` ran 200 fixed-seed mismatch samples of the margin benches at
+fs, 1.1 V, 70 C (runs/mc_fs.md and runs/mc_fs.log, 2026-12-24, schematic):
+
+| figure | samples | spread |
+|---|---|---|
+| column-half-selected hold margin | 200 | 241 to 394 mV, mean - 3 sigma 221 mV, no upset |
+| write margin, low write bitline level | 200 | 101 to 271 mV, sigma 28 mV |
+| rail sag of a write | 200 | 82 to 139 mV |
+| hold margin, unselected cell | 200 | 319 to 455 mV |
+| hold margin, row-half-selected cell | 200 | 332 to 461 mV |
+
+The specification holds the write margin at sf without mismatch. With mismatch
+at fs the lowest of 200 samples (101 mV) lies under that row's 120 mV, so the
+write margin has less room than its corner figure suggests; sf with mismatch
+was not run.

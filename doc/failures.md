@@ -21,3 +21,9 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Fix, first: both read-port pMOS devices are standard-Vt at L = 0.18 um and W = 1 um. The longer L keeps their off current near 0.3 nA each at ff, 70 C, inside the leakage budget.
 - Cause, second: with RBL fixed, DL still stopped at 0.52 V. The keeper of the data line (L = 1 um) was as strong as the series pMOS stack of the tristate buffer at ss and 0 C.
 - Fix, second: keeper at L = 2 um, and the buffer's pMOS stack at W = 3 um.
+
+## Whole-macro runs took minutes to start and ran out of memory
+
+- Seen in: the first whole-macro runs. The operating point with 512 `.ic` nodes took 3 to 5 minutes, and a first `signoff run` at eight parallel runs lost six of them to the kernel's out-of-memory killer.
+- Cause: every SKY130 device instance carries its own model, so one run of the 4,500-device macro holds about 3.3 GB; eight need 26 GB on a 24 GB machine. The operating point itself converged slowly with the storage nodes forced.
+- Fix: the decks start with `uic` from the stated cell states and rails at VDDA, and the checker compares every cell with its `.ic` at 5 ns. `make test` runs six simulations at a time. The decks use the KLU solver and a 1 ns TMAX, which brought a 40 ns cycle from about 100 s to 10 to 15 s.
