@@ -28,6 +28,9 @@ foreach value 0 1
     if $step = 0
       set level = 0
     end
+    if $step = 1
+      set level = $hi
+    end
     if $step > 1
       let middle = ($lo + $hi) / 2
       set level = "$&middle"
@@ -42,11 +45,6 @@ foreach value 0 1
       set sag$value = "$&sag"
       set vhalf = "$&half"
       set hi = "$&half"
-    end
-    if $step = 1
-      set level = $hi
-      alter vlow dc = $level
-      run
     end
     meas tran qend find v(xp15.q0) at=47n
     meas tran qbend find v(xp15.qb0) at=47n

@@ -3,6 +3,7 @@ import argparse
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -131,7 +132,7 @@ def lobes(curve_a, curve_b):
 
 def disturbed_count(path):
     try:
-        words = open(path).read().split()
+        words = Path(path).read_text().split()
         counts = [float(word) for word in words]
     except OSError as error:
         raise InputError(f"{path}: {error.strerror.lower()}") from None
