@@ -13,7 +13,7 @@ TOOL = ROOT / "tools" / "stimulus.py"
 VDD = 1.2
 ADDRESS_PINS = [f"a{bit}" for bit in range(6)]
 DATA_PINS = [f"d{bit}" for bit in range(4)]
-BENCHES = ["checkerboard", "critical", "read_access", "power", "standby"]
+BENCHES = ["checkerboard", "critical", "read_access", "power", "standby", "setup_hold"]
 
 
 def load_tool():
@@ -237,13 +237,13 @@ def test_critical_word_list():
             assert (first["row"], first["word"]) != (second["row"], second["word"])
 
 
-@pytest.mark.parametrize("number", [1, 2])
-def test_critical_setup_hold_window(number):
-    description = case("critical")
+def test_setup_hold_window():
+    number = 1
+    description = case("setup_hold")
     timing = description["timing"]
     assert timing["setup_hold"] and timing["setup_ns"] == 10 and timing["hold_ns"] == 2
     setup, hold, edge = (timing[key] * 1e-9 for key in ("setup_ns", "hold_ns", "edge_ns"))
-    waves = {pin: pwl("critical", pin, number) for pin in ["cen", "wen", *ADDRESS_PINS, *DATA_PINS]}
+    waves = {pin: pwl("setup_hold", pin, number) for pin in ["cen", "wen", *ADDRESS_PINS, *DATA_PINS]}
     levels = {pin: 0 for pin in DATA_PINS}
     for index, operation in enumerate(description["segments"][number - 1]["operations"]):
         start = rise(timing, index)
@@ -273,3 +273,18 @@ def test_segments_share_their_time_points():
         assert len({len(segment["operations"]) for segment in description["segments"]}) == 1
         count = len(description["segments"][0]["operations"])
         assert description["timing"]["tstop_ns"] == 100 + 40 * count
+
+
+def test_setup_hold_latches_every_pin_both_ways():
+    description = case("setup_hold")
+    operations = description["segments"][0]["operations"]
+    addresses = {(op["row"] << 2 | op["word"]) for op in operations}
+    assert {0, 63} <= addresses
+    written = {op["data"] for op in operations if op["op"] == "write"}
+    assert {0b0000, 0b1111} <= written
+    assert {op["op"] for op in operations} == {"write", "read"}
+
+
+def test_critical_inputs_do_not_toggle_in_the_cycle():
+    description = case("critical")
+    assert not description["timing"]["setup_hold"]

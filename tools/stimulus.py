@@ -117,7 +117,15 @@ def critical_case():
             operations += [write(*words[index], word_of(values, *words[index])), read(*words[index - 1])]
         return operations + [read(*words[-1])]
 
-    return {"initial": board, "segments": [segment(inverse(board)), segment(board)], "setup_hold": True}
+    return {"initial": board, "segments": [segment(inverse(board)), segment(board)]}
+
+
+def setup_hold_case():
+    # every address and data pin latched at 0 and at 1, each value reached from its inverse at the setup time
+    high, low = (ROWS - 1, WORDS - 1), (0, 0)
+    operations = [write(*high, 0b1111), write(*low, 0b0000), read(*high), read(*low),
+                  write(*high, 0b0000), write(*low, 0b1111), read(*high), read(*low)]
+    return {"initial": checkerboard(), "segments": [operations], "setup_hold": True}
 
 
 def read_access_case():
@@ -145,6 +153,7 @@ def standby_case():
 BENCHES = {
     "checkerboard": checkerboard_case,
     "critical": critical_case,
+    "setup_hold": setup_hold_case,
     "read_access": read_access_case,
     "power": power_case,
     "standby": standby_case,
@@ -357,8 +366,8 @@ def main(argv=None):
     parser.add_argument("--all", action="store_true", help="write every bench's case")
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES), help="write this bench's case (repeatable)")
     parser.add_argument("--check", action="store_true", help="write nothing; exit 1 if a committed case differs from what would be written")
-    parser.add_argument("--setup", type=float, default=SETUP / 1000, help="setup window of the critical bench in ns (default %(default)g)")
-    parser.add_argument("--hold", type=float, default=HOLD / 1000, help="hold window of the critical bench in ns (default %(default)g)")
+    parser.add_argument("--setup", type=float, default=SETUP / 1000, help="setup window of the setup_hold bench in ns (default %(default)g)")
+    parser.add_argument("--hold", type=float, default=HOLD / 1000, help="hold window of the setup_hold bench in ns (default %(default)g)")
     arguments = parser.parse_args(argv)
 
     setup, hold = round(arguments.setup * 1000), round(arguments.hold * 1000)

@@ -1,0 +1,22 @@
+inibit setup and hold: every input valid only from 10 ns before to 2 ns after CLK rise, inverted outside, whole macro
+.param segment=1
+.include ../cells/inibit_macro.spice
+.include ../build/inibit_ctrl.spice
+.include macro_harness.inc
+.include ../tests/cases/setup_hold.inc
+
+* KLU runs the transient of this netlist about twice as fast as the default sparse solver.
+.option method=gear klu
+.tran 5n {tstop} 0 1n uic
+
+* The case file sets cell_nodes, the Q node of every cell.
+.control
+run
+linearize $cell_nodes v(q0) v(q1) v(q2) v(q3)
+set wr_singlescale
+set wr_vecnames
+wrdata states.txt $cell_nodes v(q0) v(q1) v(q2) v(q3)
+* Without quit, ngspice -b runs the analysis a second time after the block.
+quit
+.endc
+.end
