@@ -4,8 +4,10 @@ CONFIG := signoff/inibit.toml
 CORNER ?= tt
 SAMPLES ?= 200
 PYTHON ?= python3
-# A whole-macro ngspice run holds about 3.3 GB, so six at a time fit in 24 GB.
-JOBS ?= 6
+# A whole-macro ngspice run holds about 3.3 GB, so the runs at a time are the cores or the
+# available memory over 3.6 GB, whichever is fewer.
+JOBS ?= $(shell cores=$$(nproc); runs=$$(awk '/MemAvailable/ {print int($$2 / 3600000)}' /proc/meminfo); \
+	[ "$$runs" -lt "$$cores" ] && cores=$$runs; [ "$$cores" -lt 1 ] && cores=1; echo $$cores)
 
 include mk/ctrl.mk
 
@@ -35,10 +37,17 @@ mc: build
 	cat build/signoff/inibit.sim.write_margin+hold_colhalf+margins/spec/table.md; } > runs/mc_$(CORNER).md; exit $$status
 
 # WHAT CI RUNS
+# The CPU time of every process under build/signoff is sampled during the run and printed by bench.
 test: build
 	$(PYTHON) -m pytest -q tests
+	@echo "== signoff run $(CONFIG) with $(JOBS) runs at a time"
+	mkdir -p build/signoff
+	$(PYTHON) tools/cpu_time.py watch --root build/signoff --out build/cpu.json & watcher=$$!; \
 	status=0; $(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	kill $$watcher; wait $$watcher; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== CPU time"; $(PYTHON) tools/cpu_time.py report build/cpu.json || status=1; \
+	exit $$status
 
 # PARTS NOT BUILT YET
 tile model logic:

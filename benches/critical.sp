@@ -5,9 +5,11 @@ inibit critical: both values written and read on every word of row 15 and word c
 .include macro_harness.inc
 .include ../tests/cases/critical.inc
 
-* KLU runs the transient of this netlist about twice as fast as the default sparse solver.
-.option method=gear klu
-.tran 5n {tstop} 0 1n uic
+* KLU runs the transient of this netlist about twice as fast as the default sparse solver. The
+* trapezoidal method and a 2 ns step limit took a cycle from 8.3 to 6.4 s against gear and 1 ns,
+* with the same sampled states (runs/simulator_settings.md).
+.option method=trap klu
+.tran 5n {tstop} 0 2n uic
 
 * The case file sets cell_nodes, the Q node of every cell.
 .control
