@@ -69,6 +69,8 @@ let write_errors = $missedcount
 print flips write_errors
 
 * BUTTERFLIES
+* Each sweep point solves the whole column, so the sweeps take 20 mV steps: against 10 mV they halved the
+* run and gave margins 0.1 to 2.5 mV lower (runs/simulator_settings.md).
 * one with VDDM1 at the low point of the write of 0, one with VDDM2 at that of the write of 1;
 * upsets in the writes go to disturbed.txt, and any upset lowers the sample by vdd
 echo "$flipcount $missedcount" > disturbed.txt
@@ -84,11 +86,11 @@ foreach side 1 2
   end
   alter rforceq = 1m
   alter rforceqb = 1t
-  dc vforceq 0 $vs 10m
+  dc vforceq 0 $vs 20m
   wrdata butterfly_q$side v(bqb)
   alter rforceq = 1t
   alter rforceqb = 1m
-  dc vforceqb 0 $vs 10m
+  dc vforceqb 0 $vs 20m
   wrdata butterfly_qb$side v(bq)
 end
 let sag_mv = max($sag0, $sag1)

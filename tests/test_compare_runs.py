@@ -61,3 +61,15 @@ def test_missing_and_garbled_input_fail(tmp_path):
     headless = tmp_path / "h.txt"
     headless.write_text("0 0 0\n1e-9 0 0\n")
     assert run_tool("compare_runs.py", first, headless, "--vdd", VDD).returncode == 2
+
+
+def test_start_skips_early_samples(tmp_path):
+    times = np.linspace(0, 100e-9, 1001)
+    early = VDD * (times >= 20.5e-9)
+    late = VDD * (times >= 22.5e-9)
+    first = table(tmp_path / "a.txt", times, [early, early])
+    second = table(tmp_path / "b.txt", times, [late, early])
+    result = run_tool("compare_runs.py", first, second, "--vdd", VDD, "--step", 10e-9, "--start", 25e-9)
+    assert result.returncode == 0 and "side_changes = 0" in result.stdout
+    result = run_tool("compare_runs.py", first, second, "--vdd", VDD, "--step", 1e-9, "--start", 15e-9)
+    assert result.returncode == 1 and "side_changes = 2" in result.stdout

@@ -62,11 +62,13 @@ def main(argv=None):
     parser.add_argument("candidate", help="the same vectors from the other run")
     parser.add_argument("--vdd", required=True, type=float, help="supply in volts")
     parser.add_argument("--step", type=float, default=5e-9, help="sample step in seconds (default %(default)g)")
+    parser.add_argument("--start", type=float, default=0.0, help="first sample in seconds (default %(default)g)")
     arguments = parser.parse_args(argv)
-    if arguments.vdd <= 0 or arguments.step <= 0:
-        parser.error("--vdd and --step must be positive")
+    if arguments.vdd <= 0 or arguments.step <= 0 or arguments.start < 0:
+        parser.error("--vdd and --step must be positive and --start not negative")
     try:
-        result = compare(load(arguments.reference), load(arguments.candidate), arguments.vdd, arguments.step)
+        result = compare(load(arguments.reference), load(arguments.candidate), arguments.vdd, arguments.step,
+                         arguments.start)
     except (WrdataError, CompareError) as error:
         print(f"compare_runs.py: {error}", file=sys.stderr)
         return 2
