@@ -19,13 +19,4 @@ xrdp rbi QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 ad=0.29 as=0.29 pd=2.
 xrdn rbi QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrgn RBL RWL rbi VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrgp RBL RWLB rbi VDDA sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE ESTIMATES
-* this cell's share of each line that crosses it, about 3 um of metal at 0.13 fF/um
-crbl RBL VSS 0.4f
-ccwl CWL VSS 0.4f
-crwl RWL VSS 0.4f
-crwlb RWLB VSS 0.4f
-cvddm1 VDDM1 VSS 0.4f
-cvddm2 VDDM2 VSS 0.4f
 .ends inibit_bitcell

@@ -10,11 +10,4 @@ xwar WBLB WWL XB VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 p
 * CELLS
 xc0 X XB Q0 QB0 CWL0 RWL RWLB RBL0 VDDM1_0 VDDM2_0 VDDA VSS inibit_bitcell
 xc1 X XB Q1 QB1 CWL1 RWL RWLB RBL1 VDDM1_1 VDDM2_1 VDDA VSS inibit_bitcell
-
-* WIRE ESTIMATES
-cwbl WBL VSS 0.8f
-cwblb WBLB VSS 0.8f
-cwwl WWL VSS 0.8f
-cx X VSS 0.1f
-cxb XB VSS 0.1f
 .ends inibit_pair

@@ -1,0 +1,433 @@
+import math
+import pathlib
+import sys
+
+import gdstk
+
+# DEVICE SIZES (W, L in um)
+SIZES = {
+    "xpul": (0.42, 0.15), "xpur": (0.42, 0.15),
+    "xpdl": (0.42, 0.15), "xpdr": (0.42, 0.15),
+    "xaxl": (0.42, 0.15), "xaxr": (0.42, 0.15),
+    "xrdp": (1.0, 0.18), "xrdn": (0.42, 0.15),
+    "xrgn": (0.42, 0.15), "xrgp": (1.0, 0.15),
+    "xwal": (0.55, 0.15), "xwar": (0.55, 0.15),
+    "xn1pa": (0.42, 0.15), "xn1pb": (0.42, 0.15),
+    "xn1na": (0.42, 0.5), "xn1nb": (0.42, 0.15),
+    "xa1p": (0.84, 0.15), "xa1n": (0.42, 0.15),
+    "xs1p": (1.0, 0.15), "xs1n": (0.42, 0.15),
+    "xk1": (0.42, 1.0),
+    "xn2pa": (0.42, 0.15), "xn2pb": (0.42, 0.15),
+    "xn2na": (0.42, 0.5), "xn2nb": (0.42, 0.15),
+    "xa2p": (0.84, 0.15), "xa2n": (0.42, 0.15),
+    "xs2p": (1.0, 0.15), "xs2n": (0.42, 0.15),
+    "xk2": (0.42, 1.0),
+}
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+HVTP = (78, 44)
+NPC = (95, 20)
+TEXT = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+BOUNDARY = (235, 4)
+
+# RULES WITH MARGIN
+CUT = 0.17          # licon and mcon
+GATE_CUT = 0.16     # gate edge to contact centre
+DIFF_END = 0.145    # contact centre to diffusion end
+DIFF_GAP = 0.30
+ENDCAP = 0.14
+PAD = 0.32          # met1 and met2 landing pads
+LINE2 = 0.26        # met2 column lines
+LINE3 = 0.34        # met3 row lines
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def box(cell, layer, x, y, width, height):
+    x, y = snap(x), snap(y)
+    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def label(cell, layer, text, x, y):
+    layer = TEXT[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+
+# CONTACTS AND VIAS
+def licon(cell, x, y):
+    box(cell, LICON, x, y, CUT, CUT)
+    box(cell, LI, x, y, CUT, CUT + 0.18)
+
+
+def poly_contact(cell, x, y):
+    box(cell, POLY, x, y, CUT + 0.16, CUT + 0.1)
+    licon(cell, x, y)
+
+
+def mcon(cell, x, y):
+    box(cell, LI, x, y, CUT, CUT + 0.18)
+    box(cell, MCON, x, y, CUT, CUT)
+    box(cell, MET1, x, y, CUT + 0.12, CUT + 0.06)
+
+
+def via(cell, x, y):
+    box(cell, MET1, x, y, PAD, PAD)
+    box(cell, VIA, x, y, 0.15, 0.15)
+    box(cell, MET2, x, y, PAD, PAD)
+
+
+def via2(cell, x, y):
+    box(cell, MET2, x, y, PAD, PAD + 0.05)
+    box(cell, VIA2, x, y, 0.2, 0.2)
+    box(cell, MET3, x, y, LINE3, LINE3)
+
+
+def stack(cell, x, y, top):
+    """li up to metal `top` (1, 2 or 3) at one point"""
+    mcon(cell, x, y)
+    if top >= 2:
+        via(cell, x, y)
+    if top >= 3:
+        via2(cell, x, y)
+
+
+def li_line(cell, x0, y0, x1, y1):
+    """li path of one contact width between two points on a horizontal or vertical line"""
+    half = CUT / 2
+    rect(cell, LI, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def contact_rows(bottom, width):
+    count = max(1, int((width - 0.12 + CUT) / 0.34 + 1e-6))
+    return [bottom + DIFF_END + 0.34 * k for k in range(count)]
+
+
+# TRANSISTOR ROWS
+class Row:
+    """A strip of transistors on one diffusion edge, gates vertical.
+
+    `edge` is the diffusion edge shared by every device; `sign` is +1 when the
+    devices grow upward from it and -1 when they grow downward."""
+
+    def __init__(self, cell, edge, sign):
+        self.cell = cell
+        self.edge = edge
+        self.sign = sign
+
+    def span(self, width):
+        return sorted((self.edge, self.edge + self.sign * width))
+
+    def device(self, name, left, gate, right):
+        width, length = SIZES[name]
+        y0, y1 = self.span(width)
+        rect(self.cell, DIFF, left - DIFF_END, y0, right + DIFF_END, y1)
+        rect(self.cell, POLY, gate - length / 2, y0 - ENDCAP, gate + length / 2, y1 + ENDCAP)
+
+    def contact(self, x, width):
+        """contacts across a diffusion of `width`; returns the y of the one nearest the edge
+        and of the one farthest from it"""
+        ys = contact_rows(0, width)
+        ys = [self.edge + self.sign * y for y in ys]
+        for y in ys:
+            licon(self.cell, x, y)
+        li_line(self.cell, x, ys[0], x, ys[-1])
+        return ys[0], ys[-1]
+
+
+def gate_after(x, length):
+    return x + GATE_CUT + length / 2
+
+
+def contact_after(x, length):
+    return x + length / 2 + GATE_CUT
+
+
+def widest(*names):
+    return max(SIZES[name][0] for name in names)
+
+
+def longest(*names):
+    return max(SIZES[name][1] for name in names)
+
+
+def narrowest(*names):
+    return min(SIZES[name][0] for name in names)
+
+
+# PAIR OF BITCELLS
+VSS_RAIL = (0.14, 0.52)
+TAP_Y = 0.33
+N_EDGE = 1.0
+XB_Y = 0.775
+X_Y = N_EDGE + DIFF_END
+
+
+def pair_heights():
+    n_top = N_EDGE + widest("xpdl", "xaxl", "xrdn", "xrgn", "xwal")
+    pad_a = n_top + 0.3
+    pad_b = pad_a + 0.55
+    p_edge = pad_b + 0.4
+    p_top = p_edge + widest("xpul", "xrdp", "xrgp")
+    pad_top = p_top + 0.25
+    rail_y = pad_top + 0.5
+    height = rail_y + 0.205 + 0.18
+    return dict(n_top=n_top, a=pad_a, b=pad_b, p_edge=p_edge, p_top=p_top,
+                pad=pad_top, rail=rail_y, height=snap(height + 0.005))
+
+
+def bitcell_x():
+    """contact and gate centres of one bitcell, left to right"""
+    x = {}
+    x["X"] = 0.3
+    x["g_ax"] = gate_after(x["X"], longest("xaxl"))
+    x["Q"] = contact_after(x["g_ax"], longest("xaxl"))
+    length = longest("xpdl", "xpul")
+    x["g_l"] = gate_after(x["Q"], length)
+    x["VDDM1"] = contact_after(x["g_l"], length)
+    x["VDDM2"] = x["VDDM1"] + 2 * DIFF_END + DIFF_GAP
+    x["g_r"] = gate_after(x["VDDM2"], length)
+    x["VSS"] = (x["g_l"] + x["g_r"]) / 2
+    x["QB"] = contact_after(x["g_r"], length)
+    x["g_axr"] = gate_after(x["QB"], longest("xaxr"))
+    x["XB"] = contact_after(x["g_axr"], longest("xaxr"))
+    x["VSS2"] = x["XB"] + 2 * DIFF_END + DIFF_GAP
+    length = longest("xrdn", "xrdp")
+    x["g_rd"] = gate_after(x["VSS2"], length)
+    x["rbi"] = contact_after(x["g_rd"], length)
+    length = longest("xrgn", "xrgp")
+    x["g_rg"] = gate_after(x["rbi"], length)
+    x["rg_pad"] = x["g_rg"] + length / 2 + 0.125
+    x["RBL"] = x["rg_pad"] + 0.5
+    x["CWL"] = x["g_ax"] - 0.15
+    x["right"] = x["RBL"] + DIFF_END
+    return {key: snap(value) for key, value in x.items()}
+
+
+def draw_bitcell(cell, h):
+    x = bitcell_x()
+    n = Row(cell, N_EDGE, +1)
+    p = Row(cell, h["p_edge"], +1)
+
+    # core, both halves mirrored about the VSS contact
+    n.device("xaxl", x["X"], x["g_ax"], x["Q"])
+    n.device("xpdl", x["Q"], x["g_l"], x["VSS"])
+    n.device("xpdr", x["VSS"], x["g_r"], x["QB"])
+    n.device("xaxr", x["QB"], x["g_axr"], x["XB"])
+    p.device("xpul", x["Q"], x["g_l"], x["VDDM1"])
+    p.device("xpur", x["VDDM2"], x["g_r"], x["QB"])
+
+    # read port
+    n.device("xrdn", x["VSS2"], x["g_rd"], x["rbi"])
+    n.device("xrgn", x["rbi"], x["g_rg"], x["RBL"])
+    p.device("xrdp", x["VSS2"], x["g_rd"], x["rbi"])
+    p.device("xrgp", x["rbi"], x["g_rg"], x["RBL"])
+
+    # gate columns through the gap
+    for key, names in (("g_l", ("xpdl", "xpul")), ("g_r", ("xpdr", "xpur")), ("g_rd", ("xrdn", "xrdp"))):
+        length = longest(*names)
+        rect(cell, POLY, x[key] - length / 2, h["n_top"], x[key] + length / 2, h["p_edge"])
+    for key, name in (("g_ax", "xaxl"), ("g_axr", "xaxr"), ("g_rg", "xrgn")):
+        length = SIZES[name][1]
+        rect(cell, POLY, x[key] - length / 2, h["n_top"], x[key] + length / 2, h["a"])
+    length = SIZES["xrgp"][1]
+    rect(cell, POLY, x["g_rg"] - length / 2, h["b"], x["g_rg"] + length / 2, h["p_edge"])
+
+    # gate contacts, each pad pulled toward a contact that does not cross the gap
+    pads = {
+        "ax": (x["CWL"], h["a"], x["g_ax"]),
+        "axr": (x["g_axr"] + 0.15, h["a"], x["g_axr"]),
+        "l": (x["g_l"] + 0.25, h["b"], x["g_l"]),
+        "r": (x["g_r"] - 0.25, h["a"], x["g_r"]),
+        "rd": (x["g_rd"] - 0.25, h["b"], x["g_rd"]),
+        "rgn": (x["rg_pad"], h["a"], x["g_rg"]),
+        "rgp": (x["rg_pad"], h["b"], x["g_rg"]),
+    }
+    for px, py, gx in pads.values():
+        poly_contact(cell, px, py)
+        rect(cell, POLY, min(px, gx), py - 0.135, max(px, gx), py + 0.135)
+
+    # diffusion contacts
+    n_width = narrowest("xpdl")
+    for key in ("X", "Q", "VSS", "QB", "XB", "VSS2", "rbi", "RBL"):
+        n.contact(x[key], n_width)
+    p_width = narrowest("xpul")
+    for key in ("Q", "VDDM1", "VDDM2", "QB"):
+        p.contact(x[key], p_width)
+    for key in ("VSS2", "rbi", "RBL"):
+        p.contact(x[key], narrowest("xrdp", "xrgp"))
+    p_low = h["p_edge"] + DIFF_END
+    p_high = h["p_edge"] + DIFF_END + 0.34 * (len(contact_rows(0, narrowest("xrdp", "xrgp"))) - 1)
+
+    # storage nodes across the gap, and the cross-coupling
+    for key in ("Q", "QB", "rbi", "RBL"):
+        li_line(cell, x[key], X_Y, x[key], p_low)
+    li_line(cell, x["Q"], h["a"], pads["r"][0], h["a"])
+    li_line(cell, pads["l"][0], h["b"], x["QB"], h["b"])
+    li_line(cell, x["QB"], h["b"], pads["rd"][0], h["b"])
+
+    # supplies and column lines
+    li_line(cell, x["VSS"], X_Y, x["VSS"], TAP_Y)
+    li_line(cell, x["VSS2"], X_Y, x["VSS2"], TAP_Y)
+    li_line(cell, x["VSS2"], p_low, x["VSS2"], h["rail"])
+    for key in ("VDDM1", "VDDM2", "RBL"):
+        li_line(cell, x[key], p_low, x[key], h["pad"])
+        stack(cell, x[key], h["pad"], 2)
+        rect(cell, MET2, x[key] - LINE2 / 2, 0, x[key] + LINE2 / 2, h["height"])
+    li_line(cell, x["RBL"], p_low, x["RBL"], p_high)
+
+    # column select: both access gates on one met1 strap
+    stack(cell, x["CWL"], h["a"], 2)
+    mcon(cell, pads["axr"][0], h["a"])
+    rect(cell, MET1, x["CWL"] - PAD / 2, h["a"] - PAD / 2, pads["axr"][0] + PAD / 2, h["a"] + PAD / 2)
+    rect(cell, MET2, x["CWL"] - LINE2 / 2, 0, x["CWL"] + LINE2 / 2, h["height"])
+
+    # write node taps: X on the met1 line over the n row, XB down to the line below it
+    mcon(cell, x["X"], X_Y)
+    li_line(cell, x["XB"], X_Y, x["XB"], XB_Y)
+    mcon(cell, x["XB"], XB_Y)
+
+    # read word lines up to met3
+    for key, track in (("rgn", h["rwl"]), ("rgp", h["rwlb"])):
+        px, py, _ = pads[key]
+        mcon(cell, px, py)
+        via(cell, px, py)
+        rect(cell, MET2, px - PAD / 2, min(py, track) - PAD / 2, px + PAD / 2, max(py, track) + PAD / 2)
+        via2(cell, px, track)
+
+    # hvt pull-ups
+    width = widest("xpul", "xpur")
+    rect(cell, HVTP, x["Q"] - DIFF_END - 0.2, h["p_edge"] - 0.2, x["QB"] + DIFF_END + 0.2, h["p_edge"] + width + 0.2)
+    return x
+
+
+def draw_pair():
+    h = pair_heights()
+    h["rwl"] = snap(h["a"] - 0.45)
+    h["rwlb"] = snap(h["b"] + 0.45)
+    h["wwl"] = 0.6
+    bit = gdstk.Cell("inibit_pair_bit")
+    x = draw_bitcell(bit, h)
+
+    # write access pair in the middle, mirrored about the centre
+    body = gdstk.Cell("inibit_pair_body")
+    wbl = snap(x["right"] + DIFF_GAP + 2 * DIFF_END)
+    g_wal = snap(gate_after(wbl, longest("xwal")))
+    x_mid = snap(contact_after(g_wal, longest("xwal")))
+    centre = snap(x_mid + DIFF_END + DIFF_GAP / 2)
+    width = 2 * centre
+    n = Row(body, N_EDGE, +1)
+    n.device("xwal", wbl, g_wal, x_mid)
+    n.device("xwar", width - x_mid, width - g_wal, width - wbl)
+    length = longest("xwal")
+    for gate in (g_wal, width - g_wal):
+        rect(body, POLY, gate - length / 2, h["n_top"], gate + length / 2, h["a"])
+    rect(body, POLY, g_wal - length / 2, h["a"] - 0.135, width - g_wal + length / 2, h["a"] + 0.135)
+    poly_contact(body, centre, h["a"])
+    stack(body, centre, h["a"], 2)
+    rect(body, MET2, centre - PAD / 2, h["wwl"] - PAD / 2, centre + PAD / 2, h["a"] + PAD / 2)
+    via2(body, centre, h["wwl"])
+
+    for xc in (wbl, x_mid, width - x_mid, width - wbl):
+        n.contact(xc, narrowest("xwal"))
+    mcon(body, x_mid, X_Y)
+    li_line(body, width - x_mid, X_Y, width - x_mid, XB_Y)
+    mcon(body, width - x_mid, XB_Y)
+    for xc in (wbl, width - wbl):
+        li_line(body, xc, X_Y, xc, h["b"])
+        stack(body, xc, h["b"], 2)
+        rect(body, MET2, xc - LINE2 / 2, 0, xc + LINE2 / 2, h["height"])
+
+    body.add(gdstk.Reference(bit))
+    body.add(gdstk.Reference(bit, origin=(width, 0), rotation=math.pi, x_reflection=True))
+
+    # lines along the pair
+    rect(body, MET1, x["X"] - PAD / 2, X_Y - 0.115, width - x["X"] + PAD / 2, X_Y + 0.115)
+    rect(body, MET1, x["XB"] - PAD / 2, XB_Y - 0.115, width - x["XB"] + PAD / 2, XB_Y + 0.115)
+    for track in (h["wwl"], h["rwl"], h["rwlb"]):
+        rect(body, MET3, 0, track - LINE3 / 2, width, track + LINE3 / 2)
+    draw_rails(body, width, h)
+
+    # implants, well and poly contact cut
+    rect(body, NSDM, 0, N_EDGE - 0.125, width, h["n_top"] + 0.125)
+    rect(body, PSDM, 0, h["p_edge"] - 0.125, width, h["p_top"] + 0.125)
+    rect(body, NWELL, 0, h["p_edge"] - 0.18, width, h["height"])
+    rect(body, NPC, 0, h["a"] - 0.2, width, h["b"] + 0.2)
+
+    cols = dict(CWL0=x["CWL"], CWL1=width - x["CWL"], RBL0=x["RBL"], RBL1=width - x["RBL"],
+                VDDM1_0=x["VDDM1"], VDDM2_0=x["VDDM2"], VDDM1_1=width - x["VDDM1"],
+                VDDM2_1=width - x["VDDM2"], WBL=wbl, WBLB=width - wbl)
+    return body, width, h, cols
+
+
+def tap_rail(cell, x0, x1, y, implant, rail):
+    """tap strip under a met1 rail of half-height `rail`, contacted every 0.5 um"""
+    rect(cell, TAP, x0 + 0.2, y - 0.205, x1 - 0.2, y + 0.205)
+    rect(cell, implant, x0, y - 0.33, x1, y + 0.33)
+    rect(cell, LI, x0, y - 0.085, x1, y + 0.085)
+    count = max(1, int((x1 - x0 - 0.8) / 0.5))
+    for k in range(count + 1):
+        xc = x0 + 0.4 + k * (x1 - x0 - 0.8) / count
+        box(cell, LICON, xc, y, CUT, CUT)
+        box(cell, MCON, xc, y, CUT, CUT)
+    rect(cell, MET1, x0, y - rail, x1, y + rail)
+
+
+def draw_rails(cell, width, h):
+    """VSS rail and substrate tap at the bottom, VDDA rail and well tap at the top"""
+    tap_rail(cell, 0, width, TAP_Y, PSDM, 0.19)
+    tap_rail(cell, 0, width, h["rail"], NSDM, 0.17)
+    rect(cell, BOUNDARY, 0, 0, width, h["height"])
+
+
+def pair_top():
+    body, width, h, cols = draw_pair()
+    top = gdstk.Cell("inibit_pair")
+    top.add(gdstk.Reference(body))
+    for name, xc in cols.items():
+        label(top, MET2, name, xc, h["height"] / 2)
+    label(top, MET3, "WWL", width / 2, h["wwl"])
+    label(top, MET3, "RWL", 0.4, h["rwl"])
+    label(top, MET3, "RWLB", 0.4, h["rwlb"])
+    label(top, MET1, "VSS", 0.4, sum(VSS_RAIL) / 2)
+    label(top, MET1, "VDDA", 0.4, h["rail"])
+    return top
+
+
+def write(cell, path):
+    cell.flatten()
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(path)
+
+
+def main(out):
+    out = pathlib.Path(out)
+    write(pair_top(), out / "inibit_pair.gds")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
