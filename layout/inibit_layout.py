@@ -140,10 +140,18 @@ class Row:
     def span(self, width):
         return sorted((self.edge, self.edge + self.sign * width))
 
-    def device(self, name, left, gate, right):
+    def device(self, name, left, gate, right, left_next=None, right_next=None):
+        """one transistor between contacts `left` and `right`; where the device shares a
+        contact with a narrower one (`*_next`), its diffusion stops at the contact's edge
+        so that the narrower gate's end cap keeps its distance"""
         width, length = SIZES[name]
         y0, y1 = self.span(width)
-        rect(self.cell, DIFF, left - DIFF_END, y0, right + DIFF_END, y1)
+        step = 1 if right > left else -1
+        ends = []
+        for xc, other, away in ((left, left_next, -step), (right, right_next, step)):
+            trimmed = other is not None and SIZES[other][0] < width
+            ends.append(xc + away * (CUT / 2 if trimmed else DIFF_END))
+        rect(self.cell, DIFF, ends[0], y0, ends[1], y1)
         rect(self.cell, POLY, gate - length / 2, y0 - ENDCAP, gate + length / 2, y1 + ENDCAP)
 
     def contact(self, x, width):
@@ -157,12 +165,17 @@ class Row:
         return ys[0], ys[-1]
 
 
-def gate_after(x, length):
-    return x + GATE_CUT + length / 2
+def step(*names):
+    """extra room on each side of a contact shared by devices of unequal width"""
+    return 0.03 if len({SIZES[name][0] for name in names}) > 1 else 0.0
 
 
-def contact_after(x, length):
-    return x + length / 2 + GATE_CUT
+def gate_after(x, length, extra=0.0):
+    return x + GATE_CUT + extra + length / 2
+
+
+def contact_after(x, length, extra=0.0):
+    return x + length / 2 + GATE_CUT + extra
 
 
 def widest(*names):
@@ -203,22 +216,23 @@ def bitcell_x():
     x = {}
     x["X"] = 0.3
     x["g_ax"] = gate_after(x["X"], longest("xaxl"))
-    x["Q"] = contact_after(x["g_ax"], longest("xaxl"))
+    x["Q"] = contact_after(x["g_ax"], longest("xaxl"), step("xaxl", "xpdl"))
     length = longest("xpdl", "xpul")
-    x["g_l"] = gate_after(x["Q"], length)
+    x["g_l"] = gate_after(x["Q"], length, step("xaxl", "xpdl"))
     x["VDDM1"] = contact_after(x["g_l"], length)
     x["VDDM2"] = x["VDDM1"] + 2 * DIFF_END + DIFF_GAP
     x["g_r"] = gate_after(x["VDDM2"], length)
     x["VSS"] = (x["g_l"] + x["g_r"]) / 2
-    x["QB"] = contact_after(x["g_r"], length)
-    x["g_axr"] = gate_after(x["QB"], longest("xaxr"))
+    x["QB"] = contact_after(x["g_r"], length, step("xaxr", "xpdr"))
+    x["g_axr"] = gate_after(x["QB"], longest("xaxr"), step("xaxr", "xpdr"))
     x["XB"] = contact_after(x["g_axr"], longest("xaxr"))
     x["VSS2"] = x["XB"] + 2 * DIFF_END + DIFF_GAP
     length = longest("xrdn", "xrdp")
     x["g_rd"] = gate_after(x["VSS2"], length)
-    x["rbi"] = contact_after(x["g_rd"], length)
+    extra = max(step("xrdn", "xrgn"), step("xrdp", "xrgp"))
+    x["rbi"] = contact_after(x["g_rd"], length, extra)
     length = longest("xrgn", "xrgp")
-    x["g_rg"] = gate_after(x["rbi"], length)
+    x["g_rg"] = gate_after(x["rbi"], length, extra)
     x["rg_pad"] = x["g_rg"] + length / 2 + 0.125
     x["RBL"] = x["rg_pad"] + 0.5
     x["CWL"] = x["g_ax"] - 0.15
@@ -232,18 +246,18 @@ def draw_bitcell(cell, h):
     p = Row(cell, h["p_edge"], +1)
 
     # core, both halves mirrored about the VSS contact
-    n.device("xaxl", x["X"], x["g_ax"], x["Q"])
-    n.device("xpdl", x["Q"], x["g_l"], x["VSS"])
-    n.device("xpdr", x["VSS"], x["g_r"], x["QB"])
-    n.device("xaxr", x["QB"], x["g_axr"], x["XB"])
+    n.device("xaxl", x["X"], x["g_ax"], x["Q"], right_next="xpdl")
+    n.device("xpdl", x["Q"], x["g_l"], x["VSS"], left_next="xaxl")
+    n.device("xpdr", x["VSS"], x["g_r"], x["QB"], right_next="xaxr")
+    n.device("xaxr", x["QB"], x["g_axr"], x["XB"], left_next="xpdr")
     p.device("xpul", x["Q"], x["g_l"], x["VDDM1"])
     p.device("xpur", x["VDDM2"], x["g_r"], x["QB"])
 
     # read port
-    n.device("xrdn", x["VSS2"], x["g_rd"], x["rbi"])
-    n.device("xrgn", x["rbi"], x["g_rg"], x["RBL"])
-    p.device("xrdp", x["VSS2"], x["g_rd"], x["rbi"])
-    p.device("xrgp", x["rbi"], x["g_rg"], x["RBL"])
+    n.device("xrdn", x["VSS2"], x["g_rd"], x["rbi"], right_next="xrgn")
+    n.device("xrgn", x["rbi"], x["g_rg"], x["RBL"], left_next="xrdn")
+    p.device("xrdp", x["VSS2"], x["g_rd"], x["rbi"], right_next="xrgp")
+    p.device("xrgp", x["rbi"], x["g_rg"], x["RBL"], left_next="xrdp")
 
     # gate columns through the gap
     for key, names in (("g_l", ("xpdl", "xpul")), ("g_r", ("xpdr", "xpur")), ("g_rd", ("xrdn", "xrdp"))):
@@ -402,6 +416,212 @@ def draw_rails(cell, width, h):
     rect(cell, BOUNDARY, 0, 0, width, h["height"])
 
 
+# DIFFERENTIAL-VDD GENERATOR
+# Met2 tracks; the supply rails' columns match the pair's, so the generator sits under its column.
+DV_TRACKS = dict(CWL=0.385, VDDM1=1.24, VDDM2=1.83, sw1=2.95, sw2=3.45, WBLB=4.05, WBL=4.65, VSS=5.95)
+DV_ROW = dict(n_edge=0.5, a=None, b=None)
+
+
+def dvdd_heights(n_names, p_names):
+    n_top = 0.5 + widest(*n_names)
+    pad_a = n_top + 0.3
+    pad_b = pad_a + 0.55
+    p_edge = pad_b + 0.4
+    p_top = p_edge + widest(*p_names)
+    return dict(n_edge=0.5, n_contact=0.5 + DIFF_END, n_top=n_top, a=pad_a, b=pad_b,
+                p_edge=p_edge, p_top=p_top, pad=p_top + 0.25, rail=snap(p_top + 0.75))
+
+
+def split_gate(cell, gate, y_of, h, n_name, p_name, pad_y):
+    """gate column through the gap, each half as long as its own device"""
+    length = SIZES[n_name][1]
+    rect(cell, POLY, gate - length / 2, y_of(h["n_top"]), gate + length / 2, y_of(pad_y))
+    length = SIZES[p_name][1]
+    rect(cell, POLY, gate - length / 2, y_of(pad_y), gate + length / 2, y_of(h["p_edge"]))
+    poly_contact(cell, gate, y_of(pad_y))
+
+
+def draw_logic_side(cell, base, sign, side, write_line):
+    """NAND of CWL and the opposite write line, then the switch driver"""
+    names = {role: f"x{role[0]}{side}{role[1:]}" for role in ("npa", "npb", "nna", "nnb", "ap", "an")}
+    h = dvdd_heights([names["nna"], names["nnb"], names["an"]], [names["npa"], names["npb"], names["ap"]])
+
+    def y_of(value):
+        return base + sign * value
+
+    length_a = longest(names["nna"], names["npa"])
+    length_b = longest(names["nnb"], names["npb"])
+    length_c = longest(names["an"], names["ap"])
+    extra_1 = max(step(names["nna"], names["nnb"]), step(names["npa"], names["npb"]))
+    extra_2 = max(step(names["nnb"], names["an"]), step(names["npb"], names["ap"]))
+    c0 = 0.7
+    g1 = snap(gate_after(c0, length_a))
+    c1 = snap(contact_after(g1, length_a, extra_1))
+    g2 = snap(gate_after(c1, length_b, extra_1))
+    c2 = snap(contact_after(g2, length_b, extra_2))
+    g3 = snap(gate_after(c2, length_c, extra_2))
+    c3 = snap(contact_after(g3, length_c) + 0.2)
+
+    n = Row(cell, y_of(h["n_edge"]), sign)
+    p = Row(cell, y_of(h["p_edge"]), sign)
+    n.device(names["nna"], c0, g1, c1, right_next=names["nnb"])
+    n.device(names["nnb"], c1, g2, c2, names["nna"], names["an"])
+    n.device(names["an"], c2, g3, c3, left_next=names["nnb"])
+    p.device(names["npa"], c0, g1, c1, right_next=names["npb"])
+    p.device(names["npb"], c1, g2, c2, names["npa"], names["ap"])
+    p.device(names["ap"], c2, g3, c3, left_next=names["npb"])
+    split_gate(cell, g1, y_of, h, names["nna"], names["npa"], h["a"])
+    split_gate(cell, g2, y_of, h, names["nnb"], names["npb"], h["a"])
+    split_gate(cell, g3, y_of, h, names["an"], names["ap"], h["b"])
+
+    n_low, _ = n.contact(c0, SIZES[names["nna"]][0])
+    n.contact(c1, narrowest(names["nna"], names["nnb"]))
+    n.contact(c2, narrowest(names["nnb"], names["an"]))
+    n.contact(c3, SIZES[names["an"]][0])
+    p.contact(c0, SIZES[names["npa"]][0])
+    p_low, _ = p.contact(c1, narrowest(names["npa"], names["npb"]))
+    p.contact(c2, narrowest(names["npb"], names["ap"]))
+    p.contact(c3, SIZES[names["ap"]][0])
+
+    # NAND output to the driver gate, driver output across the gap
+    li_line(cell, c0, n_low, c0, y_of(h["b"]))
+    li_line(cell, c1, p_low, c1, y_of(h["b"]))
+    li_line(cell, c0, y_of(h["b"]), g3, y_of(h["b"]))
+    li_line(cell, c3, n_low, c3, p_low)
+
+    # supplies
+    li_line(cell, c2, n_low, c2, y_of(0))
+    for xc in (c0, c2):
+        li_line(cell, xc, p_low, xc, y_of(h["rail"]))
+
+    # inputs and output to their met2 tracks
+    strap(cell, g1, DV_TRACKS["CWL"], y_of(h["a"]))
+    strap(cell, g2, DV_TRACKS[write_line], y_of(h["a"]))
+    strap(cell, c3, DV_TRACKS[f"sw{side}"], y_of(h["b"]))
+    rect(cell, NSDM, 0, y_of(h["n_edge"] - 0.125), DV_WIDTH, y_of(h["n_top"] + 0.125))
+    rect(cell, PSDM, 0, y_of(h["p_edge"] - 0.125), DV_WIDTH, y_of(h["p_top"] + 0.125))
+    rect(cell, NPC, 0, y_of(h["a"] - 0.2), DV_WIDTH, y_of(h["b"] + 0.2))
+    return h
+
+
+def strap(cell, x_from, x_to, y):
+    """mcon at x_from, met1 along y, via to the met2 track at x_to"""
+    mcon(cell, x_from, y)
+    rect(cell, MET1, x_from, y - 0.115, x_to, y + 0.115)
+    via(cell, x_to, y)
+
+
+def draw_switch_row(cell, base):
+    """power switches and keepers of both rails, side 2 mirrored"""
+    h = dvdd_heights(["xs1n", "xs2n"], ["xs1p", "xk1", "xs2p", "xk2"])
+    tracks = {}
+    for side in (1, 2):
+        def x_of(value, side=side):
+            return snap(value if side == 1 else DV_WIDTH - value)
+
+        sp, sn, keeper = f"xs{side}p", f"xs{side}n", f"xk{side}"
+        length = longest(sp, sn)
+        extra = step(sp, keeper)
+        c_m = DV_TRACKS["VDDM1"]
+        g_s = c_m - GATE_CUT - extra - length / 2
+        c_a = g_s - GATE_CUT - length / 2
+        g_k = gate_after(c_m, SIZES[keeper][1], extra)
+        c_b = contact_after(g_k, SIZES[keeper][1])
+        n = Row(cell, base + h["n_edge"], +1)
+        p = Row(cell, base + h["p_edge"], +1)
+        n.device(sn, x_of(c_a), x_of(g_s), x_of(c_m))
+        p.device(sp, x_of(c_a), x_of(g_s), x_of(c_m), right_next=keeper)
+        p.device(keeper, x_of(c_m), x_of(g_k), x_of(c_b), left_next=sp)
+
+        # switch gate: pad pulled toward the rail contact, which does not cross the gap
+        pad = x_of(g_s + 0.2)
+        length = SIZES[sn][1]
+        rect(cell, POLY, x_of(g_s) - length / 2, base + h["n_top"], x_of(g_s) + length / 2, base + h["a"])
+        length = SIZES[sp][1]
+        rect(cell, POLY, x_of(g_s) - length / 2, base + h["a"], x_of(g_s) + length / 2, base + h["p_edge"])
+        poly_contact(cell, pad, base + h["a"])
+        rect(cell, POLY, min(pad, x_of(g_s)), base + h["a"] - 0.135, max(pad, x_of(g_s)), base + h["a"] + 0.135)
+        strap(cell, pad, DV_TRACKS[f"sw{side}"], base + h["a"])
+
+        # keeper gate to VSS
+        length = SIZES[keeper][1]
+        rect(cell, POLY, x_of(g_k) - length / 2, base + h["b"] - 0.135, x_of(g_k) + length / 2, base + h["p_edge"])
+        poly_contact(cell, x_of(g_k), base + h["b"])
+        li_line(cell, x_of(g_k), base + h["b"], x_of(g_k), base)
+
+        n_low, _ = n.contact(x_of(c_a), SIZES[sn][0])
+        n.contact(x_of(c_m), SIZES[sn][0])
+        p_low, _ = p.contact(x_of(c_a), SIZES[sp][0])
+        p.contact(x_of(c_m), narrowest(sp, keeper))
+        p.contact(x_of(c_b), SIZES[keeper][0])
+        li_line(cell, x_of(c_a), n_low, x_of(c_a), base + h["rail"])
+        li_line(cell, x_of(c_b), p_low, x_of(c_b), base + h["rail"])
+        li_line(cell, x_of(c_m), p_low, x_of(c_m), base + h["pad"])
+
+        # rail taps on the VDDM column
+        rail = DV_TRACKS[f"VDDM{side}"]
+        for y in (base + h["n_contact"], base + h["pad"]):
+            mcon(cell, x_of(c_m), y)
+            rect(cell, MET1, min(rail, x_of(c_m)) - 0.145, y - 0.115, max(rail, x_of(c_m)) + 0.145, y + 0.115)
+            via(cell, rail, y)
+        tracks[side] = base + h["n_contact"]
+    rect(cell, NSDM, 0, base + h["n_edge"] - 0.125, DV_WIDTH, base + h["n_top"] + 0.125)
+    rect(cell, PSDM, 0, base + h["p_edge"] - 0.125, DV_WIDTH, base + h["p_top"] + 0.125)
+    rect(cell, NPC, 0, base + h["a"] - 0.2, DV_WIDTH, base + h["b"] + 0.2)
+    return h, tracks
+
+
+DV_WIDTH = None
+
+
+def draw_dvdd(width):
+    global DV_WIDTH
+    DV_WIDTH = width
+    cell = gdstk.Cell("inibit_dvdd_body")
+    offset = 0.4
+    h1 = draw_logic_side(cell, offset, +1, 1, "WBLB")
+    middle = offset + 2 * h1["rail"]
+    h2 = draw_logic_side(cell, middle, -1, 2, "WBL")
+    h3, low = draw_switch_row(cell, middle)
+    top_rail = middle + h3["rail"]
+    height = snap(top_rail + 0.385)
+
+    tap_rail(cell, 0, width, offset, PSDM, 0.19)
+    tap_rail(cell, 0, width, offset + h1["rail"], NSDM, 0.19)
+    tap_rail(cell, 0, width, middle, PSDM, 0.19)
+    tap_rail(cell, 0, width, top_rail, NSDM, 0.19)
+    rect(cell, NWELL, 0, offset + h1["p_edge"] - 0.18, width, middle - h2["p_edge"] + 0.18)
+    rect(cell, NWELL, 0, middle + h3["p_edge"] - 0.18, width, height)
+
+    # met2 tracks
+    ends = dict(CWL=offset + h1["a"], WBLB=offset + h1["a"], WBL=middle - h2["a"],
+                VDDM1=low[1], VDDM2=low[2])
+    for net, bottom in ends.items():
+        xc = DV_TRACKS[net]
+        rect(cell, MET2, xc - LINE2 / 2, bottom, xc + LINE2 / 2, height)
+    for side, bottom in ((1, offset + h1["b"]), (2, middle - h2["b"])):
+        xc = DV_TRACKS[f"sw{side}"]
+        rect(cell, MET2, xc - LINE2 / 2, bottom, xc + LINE2 / 2, middle + h3["a"])
+    xc = DV_TRACKS["VSS"]
+    via(cell, xc, offset)
+    via(cell, xc, middle)
+    rect(cell, MET2, xc - LINE2 / 2, offset, xc + LINE2 / 2, middle)
+    rect(cell, BOUNDARY, 0, 0, width, height)
+    rails = dict(VSS=offset, VDD=offset + h1["rail"], VDDA=top_rail)
+    return cell, height, rails
+
+
+def dvdd_top(width):
+    body, height, rails = draw_dvdd(width)
+    top = gdstk.Cell("inibit_dvdd")
+    top.add(gdstk.Reference(body))
+    for net in ("CWL", "WBL", "WBLB", "VDDM1", "VDDM2"):
+        label(top, MET2, net, DV_TRACKS[net], height - 0.2)
+    for net, y in rails.items():
+        label(top, MET1, net, 0.4, y)
+    return top
+
+
 def pair_top():
     body, width, h, cols = draw_pair()
     top = gdstk.Cell("inibit_pair")
@@ -427,6 +647,8 @@ def write(cell, path):
 def main(out):
     out = pathlib.Path(out)
     write(pair_top(), out / "inibit_pair.gds")
+    width = draw_pair()[1]
+    write(dvdd_top(width / 2), out / "inibit_dvdd.gds")
 
 
 if __name__ == "__main__":
