@@ -206,9 +206,9 @@ def pair_heights():
     p_top = p_edge + widest("xpul", "xrdp", "xrgp")
     pad_top = p_top + 0.25
     rail_y = pad_top + 0.5
-    height = rail_y + 0.205 + 0.18
+    well_top = snap(rail_y + 0.205 + 0.18)
     return dict(n_top=n_top, a=pad_a, b=pad_b, p_edge=p_edge, p_top=p_top,
-                pad=pad_top, rail=rail_y, height=snap(height + 0.005))
+                pad=pad_top, rail=rail_y, well_top=well_top, height=snap(well_top + 0.1))
 
 
 def bitcell_x():
@@ -387,7 +387,7 @@ def draw_pair():
     # implants, well and poly contact cut
     rect(body, NSDM, 0, N_EDGE - 0.125, width, h["n_top"] + 0.125)
     rect(body, PSDM, 0, h["p_edge"] - 0.125, width, h["p_top"] + 0.125)
-    rect(body, NWELL, 0, h["p_edge"] - 0.18, width, h["height"])
+    rect(body, NWELL, 0, h["p_edge"] - 0.18, width, h["well_top"])
     rect(body, NPC, 0, h["a"] - 0.2, width, h["b"] + 0.2)
 
     cols = dict(CWL0=x["CWL"], CWL1=width - x["CWL"], RBL0=x["RBL"], RBL1=width - x["RBL"],
@@ -636,6 +636,72 @@ def pair_top():
     return top
 
 
+# TILE: two rows of two pairs, a generator under every column
+def tile_top():
+    pair, pair_width, h, cols = draw_pair()
+    dvdd, dvdd_height, dvdd_rails = draw_dvdd(pair_width / 2)
+    top = gdstk.Cell("inibit_tile")
+
+    # write lines cross to both generators of their pair on met1 just above the generators
+    track_wbl = dvdd_height + 0.25
+    track_wblb = dvdd_height + 0.75
+    row_base = snap(dvdd_height + 1.1)
+    rows = [row_base, row_base + h["height"]]
+    for k in range(2):
+        left = k * pair_width
+        right = left + pair_width
+        top.add(gdstk.Reference(dvdd, origin=(left, 0)))
+        top.add(gdstk.Reference(dvdd, origin=(right, 0), rotation=math.pi, x_reflection=True))
+        for row in rows:
+            top.add(gdstk.Reference(pair, origin=(left, row)))
+
+        for net, track in (("WBL", track_wbl), ("WBLB", track_wblb)):
+            ports = (left + DV_TRACKS[net], right - DV_TRACKS[net])
+            line = left + cols[net]
+            rect(top, MET1, ports[0], track - 0.115, ports[1], track + 0.115)
+            for xc in ports:
+                via(top, xc, track)
+                rect(top, MET2, xc - LINE2 / 2, dvdd_height, xc + LINE2 / 2, track)
+            via(top, line, track)
+            rect(top, MET2, line - LINE2 / 2, track, line + LINE2 / 2, row_base)
+        for net in ("CWL0", "CWL1", "VDDM1_0", "VDDM2_0", "VDDM1_1", "VDDM2_1"):
+            xc = left + cols[net]
+            rect(top, MET2, xc - LINE2 / 2, dvdd_height, xc + LINE2 / 2, row_base)
+
+    # supply spines at the left edge
+    width = 2 * pair_width
+    spines = dict(VSS=-0.4, VDDA=-1.0)
+    rails = dict(VSS=[dvdd_rails["VSS"]] + [row + sum(VSS_RAIL) / 2 for row in rows],
+                 VDDA=[dvdd_rails["VDDA"]] + [row + h["rail"] for row in rows])
+    for net, xc in spines.items():
+        for y in rails[net]:
+            rect(top, MET1, -1.35, y - 0.17, 0, y + 0.17)
+            via(top, xc, y)
+        rect(top, MET2, xc - 0.2, min(rails[net]), xc + 0.2, max(rails[net]))
+    rect(top, MET1, -1.35, dvdd_rails["VDD"] - 0.17, 0, dvdd_rails["VDD"] + 0.17)
+    rect(top, BOUNDARY, -1.35, 0, width, rows[1] + h["height"])
+
+    # ports
+    for k in range(2):
+        left = k * pair_width
+        middle = rows[0] + h["height"] / 2
+        label(top, MET2, f"WBL{k}", left + cols["WBL"], middle)
+        label(top, MET2, f"WBLB{k}", left + cols["WBLB"], middle)
+        for half in range(2):
+            column = 2 * k + half
+            for net in ("CWL", "RBL", "VDDM1", "VDDM2"):
+                key = f"{net}{half}" if net in ("CWL", "RBL") else f"{net}_{half}"
+                label(top, MET2, f"{net}{column}" if net in ("CWL", "RBL") else f"{net}_{column}",
+                      left + cols[key], middle)
+    for r, row in enumerate(rows):
+        for net in ("WWL", "RWL", "RWLB"):
+            label(top, MET3, f"{net}{r}", 0.4, row + h[net.lower()])
+    label(top, MET2, "VSS", spines["VSS"], rails["VSS"][0])
+    label(top, MET2, "VDDA", spines["VDDA"], rails["VDDA"][0])
+    label(top, MET1, "VDD", 0.4, dvdd_rails["VDD"])
+    return top
+
+
 def write(cell, path):
     cell.flatten()
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -649,6 +715,7 @@ def main(out):
     write(pair_top(), out / "inibit_pair.gds")
     width = draw_pair()[1]
     write(dvdd_top(width / 2), out / "inibit_dvdd.gds")
+    write(tile_top(), out / "inibit_tile.gds")
 
 
 if __name__ == "__main__":
