@@ -8,6 +8,7 @@ PYTHON ?= python3
 JOBS ?= 6
 
 include mk/ctrl.mk
+include mk/tile.mk
 
 .PHONY: all build typ margins mc test tile model logic clean
 
@@ -41,7 +42,7 @@ test: build
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # PARTS NOT BUILT YET
-tile model logic:
+model logic:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

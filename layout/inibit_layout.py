@@ -105,13 +105,9 @@ def via2(cell, x, y):
     box(cell, MET3, x, y, LINE3, LINE3)
 
 
-def stack(cell, x, y, top):
-    """li up to metal `top` (1, 2 or 3) at one point"""
+def li_to_met2(cell, x, y):
     mcon(cell, x, y)
-    if top >= 2:
-        via(cell, x, y)
-    if top >= 3:
-        via2(cell, x, y)
+    via(cell, x, y)
 
 
 def li_line(cell, x0, y0, x1, y1):
@@ -146,9 +142,9 @@ class Row:
         so that the narrower gate's end cap keeps its distance"""
         width, length = SIZES[name]
         y0, y1 = self.span(width)
-        step = 1 if right > left else -1
+        direction = 1 if right > left else -1
         ends = []
-        for xc, other, away in ((left, left_next, -step), (right, right_next, step)):
+        for xc, other, away in ((left, left_next, -direction), (right, right_next, direction)):
             trimmed = other is not None and SIZES[other][0] < width
             ends.append(xc + away * (CUT / 2 if trimmed else DIFF_END))
         rect(self.cell, DIFF, ends[0], y0, ends[1], y1)
@@ -259,15 +255,17 @@ def draw_bitcell(cell, h):
     p.device("xrdp", x["VSS2"], x["g_rd"], x["rbi"], right_next="xrgp")
     p.device("xrgp", x["rbi"], x["g_rg"], x["RBL"], left_next="xrdp")
 
-    # gate columns through the gap
+    # gate columns through the gap, clear of the diffusions where wider than a device's own gate
+    def column(key, n_name, bottom_y=None, top_y=None, length=None):
+        length = length or SIZES[n_name][1]
+        bottom_y = bottom_y or N_EDGE + SIZES[n_name][0] + 0.1
+        rect(cell, POLY, x[key] - length / 2, bottom_y, x[key] + length / 2, top_y)
+
     for key, names in (("g_l", ("xpdl", "xpul")), ("g_r", ("xpdr", "xpur")), ("g_rd", ("xrdn", "xrdp"))):
-        length = longest(*names)
-        rect(cell, POLY, x[key] - length / 2, h["n_top"], x[key] + length / 2, h["p_edge"])
+        column(key, names[0], top_y=h["p_edge"] - 0.1, length=longest(*names))
     for key, name in (("g_ax", "xaxl"), ("g_axr", "xaxr"), ("g_rg", "xrgn")):
-        length = SIZES[name][1]
-        rect(cell, POLY, x[key] - length / 2, h["n_top"], x[key] + length / 2, h["a"])
-    length = SIZES["xrgp"][1]
-    rect(cell, POLY, x["g_rg"] - length / 2, h["b"], x["g_rg"] + length / 2, h["p_edge"])
+        column(key, name, top_y=h["a"])
+    column("g_rg", "xrgp", bottom_y=h["b"], top_y=h["p_edge"] - 0.1)
 
     # gate contacts, each pad pulled toward a contact that does not cross the gap
     pads = {
@@ -308,12 +306,12 @@ def draw_bitcell(cell, h):
     li_line(cell, x["VSS2"], p_low, x["VSS2"], h["rail"])
     for key in ("VDDM1", "VDDM2", "RBL"):
         li_line(cell, x[key], p_low, x[key], h["pad"])
-        stack(cell, x[key], h["pad"], 2)
+        li_to_met2(cell, x[key], h["pad"])
         rect(cell, MET2, x[key] - LINE2 / 2, 0, x[key] + LINE2 / 2, h["height"])
     li_line(cell, x["RBL"], p_low, x["RBL"], p_high)
 
     # column select: both access gates on one met1 strap
-    stack(cell, x["CWL"], h["a"], 2)
+    li_to_met2(cell, x["CWL"], h["a"])
     mcon(cell, pads["axr"][0], h["a"])
     rect(cell, MET1, x["CWL"] - PAD / 2, h["a"] - PAD / 2, pads["axr"][0] + PAD / 2, h["a"] + PAD / 2)
     rect(cell, MET2, x["CWL"] - LINE2 / 2, 0, x["CWL"] + LINE2 / 2, h["height"])
@@ -357,10 +355,10 @@ def draw_pair():
     n.device("xwar", width - x_mid, width - g_wal, width - wbl)
     length = longest("xwal")
     for gate in (g_wal, width - g_wal):
-        rect(body, POLY, gate - length / 2, h["n_top"], gate + length / 2, h["a"])
+        rect(body, POLY, gate - length / 2, N_EDGE + narrowest("xwal", "xwar") + 0.1, gate + length / 2, h["a"])
     rect(body, POLY, g_wal - length / 2, h["a"] - 0.135, width - g_wal + length / 2, h["a"] + 0.135)
     poly_contact(body, centre, h["a"])
-    stack(body, centre, h["a"], 2)
+    li_to_met2(body, centre, h["a"])
     rect(body, MET2, centre - PAD / 2, h["wwl"] - PAD / 2, centre + PAD / 2, h["a"] + PAD / 2)
     via2(body, centre, h["wwl"])
 
@@ -371,7 +369,7 @@ def draw_pair():
     mcon(body, width - x_mid, XB_Y)
     for xc in (wbl, width - wbl):
         li_line(body, xc, X_Y, xc, h["b"])
-        stack(body, xc, h["b"], 2)
+        li_to_met2(body, xc, h["b"])
         rect(body, MET2, xc - LINE2 / 2, 0, xc + LINE2 / 2, h["height"])
 
     body.add(gdstk.Reference(bit))
@@ -417,9 +415,15 @@ def draw_rails(cell, width, h):
 
 
 # DIFFERENTIAL-VDD GENERATOR
-# Met2 tracks; the supply rails' columns match the pair's, so the generator sits under its column.
-DV_TRACKS = dict(CWL=0.385, VDDM1=1.24, VDDM2=1.83, sw1=2.95, sw2=3.45, WBLB=4.05, WBL=4.65, VSS=5.95)
-DV_ROW = dict(n_edge=0.5, a=None, b=None)
+def dvdd_tracks():
+    """met2 tracks; CWL and the rails sit on the pair's columns, so each generator lies under its own"""
+    x = bitcell_x()
+    sw1 = max(2.95, x["VDDM2"] + 0.6)
+    return dict(CWL=x["CWL"], VDDM1=x["VDDM1"], VDDM2=x["VDDM2"],
+                sw1=sw1, sw2=sw1 + 0.5, WBLB=sw1 + 1.1, WBL=sw1 + 1.7)
+
+
+DV_TRACKS = dvdd_tracks()
 
 
 def dvdd_heights(n_names, p_names):
@@ -435,7 +439,7 @@ def dvdd_heights(n_names, p_names):
 def split_gate(cell, gate, y_of, h, n_name, p_name, pad_y):
     """gate column through the gap, each half as long as its own device"""
     length = SIZES[n_name][1]
-    rect(cell, POLY, gate - length / 2, y_of(h["n_top"]), gate + length / 2, y_of(pad_y))
+    rect(cell, POLY, gate - length / 2, y_of(h["n_edge"] + SIZES[n_name][0]), gate + length / 2, y_of(pad_y))
     length = SIZES[p_name][1]
     rect(cell, POLY, gate - length / 2, y_of(pad_y), gate + length / 2, y_of(h["p_edge"]))
     poly_contact(cell, gate, y_of(pad_y))
@@ -527,6 +531,8 @@ def draw_switch_row(cell, base):
         c_a = g_s - GATE_CUT - length / 2
         g_k = gate_after(c_m, SIZES[keeper][1], extra)
         c_b = contact_after(g_k, SIZES[keeper][1])
+        if c_b + DIFF_END + DIFF_GAP / 2 > DV_WIDTH / 2:
+            sys.exit(f"{keeper}: the switch row no longer fits in half the column pitch")
         n = Row(cell, base + h["n_edge"], +1)
         p = Row(cell, base + h["p_edge"], +1)
         n.device(sn, x_of(c_a), x_of(g_s), x_of(c_m))
@@ -536,7 +542,7 @@ def draw_switch_row(cell, base):
         # switch gate: pad pulled toward the rail contact, which does not cross the gap
         pad = x_of(g_s + 0.2)
         length = SIZES[sn][1]
-        rect(cell, POLY, x_of(g_s) - length / 2, base + h["n_top"], x_of(g_s) + length / 2, base + h["a"])
+        rect(cell, POLY, x_of(g_s) - length / 2, base + h["n_edge"] + SIZES[sn][0], x_of(g_s) + length / 2, base + h["a"])
         length = SIZES[sp][1]
         rect(cell, POLY, x_of(g_s) - length / 2, base + h["a"], x_of(g_s) + length / 2, base + h["p_edge"])
         poly_contact(cell, pad, base + h["a"])
@@ -602,7 +608,7 @@ def draw_dvdd(width):
     for side, bottom in ((1, offset + h1["b"]), (2, middle - h2["b"])):
         xc = DV_TRACKS[f"sw{side}"]
         rect(cell, MET2, xc - LINE2 / 2, bottom, xc + LINE2 / 2, middle + h3["a"])
-    xc = DV_TRACKS["VSS"]
+    xc = width - 0.35
     via(cell, xc, offset)
     via(cell, xc, middle)
     rect(cell, MET2, xc - LINE2 / 2, offset, xc + LINE2 / 2, middle)
