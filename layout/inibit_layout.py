@@ -190,8 +190,8 @@ def narrowest(*names):
 VSS_RAIL = (0.14, 0.52)
 TAP_Y = 0.33
 N_EDGE = 1.0
-XB_Y = 0.775
-X_Y = N_EDGE + DIFF_END
+LOW_Y = 0.775                   # met1 track under the n row
+CONTACT_Y = N_EDGE + DIFF_END   # met1 track over the n row contacts
 
 
 def pair_heights():
@@ -295,14 +295,14 @@ def draw_bitcell(cell, h):
 
     # storage nodes across the gap, and the cross-coupling
     for key in ("Q", "QB", "rbi", "RBL"):
-        li_line(cell, x[key], X_Y, x[key], p_low)
+        li_line(cell, x[key], CONTACT_Y, x[key], p_low)
     li_line(cell, x["Q"], h["a"], pads["r"][0], h["a"])
     li_line(cell, pads["l"][0], h["b"], x["QB"], h["b"])
     li_line(cell, x["QB"], h["b"], pads["rd"][0], h["b"])
 
     # supplies and column lines
-    li_line(cell, x["VSS"], X_Y, x["VSS"], TAP_Y)
-    li_line(cell, x["VSS2"], X_Y, x["VSS2"], TAP_Y)
+    li_line(cell, x["VSS"], CONTACT_Y, x["VSS"], TAP_Y)
+    li_line(cell, x["VSS2"], CONTACT_Y, x["VSS2"], TAP_Y)
     li_line(cell, x["VSS2"], p_low, x["VSS2"], h["rail"])
     for key in ("VDDM1", "VDDM2", "RBL"):
         li_line(cell, x[key], p_low, x[key], h["pad"])
@@ -316,10 +316,10 @@ def draw_bitcell(cell, h):
     rect(cell, MET1, x["CWL"] - PAD / 2, h["a"] - PAD / 2, pads["axr"][0] + PAD / 2, h["a"] + PAD / 2)
     rect(cell, MET2, x["CWL"] - LINE2 / 2, 0, x["CWL"] + LINE2 / 2, h["height"])
 
-    # write node taps: X on the met1 line over the n row, XB down to the line below it
-    mcon(cell, x["X"], X_Y)
-    li_line(cell, x["XB"], X_Y, x["XB"], XB_Y)
-    mcon(cell, x["XB"], XB_Y)
+    # write nodes: XB on the met1 line over the n row, X down to the line below it
+    mcon(cell, x["XB"], CONTACT_Y)
+    li_line(cell, x["X"], CONTACT_Y, x["X"], LOW_Y)
+    mcon(cell, x["X"], LOW_Y)
 
     # read word lines up to met3
     for key, track in (("rgn", h["rwl"]), ("rgp", h["rwlb"])):
@@ -343,9 +343,12 @@ def draw_pair():
     bit = gdstk.Cell("inibit_pair_bit")
     x = draw_bitcell(bit, h)
 
-    # write access pair in the middle, mirrored about the centre
+    # Each cell has its X end toward the write access pair in the middle, which keeps the
+    # shared X line short. XB, at the far end of each core, runs over the n row contacts,
+    # where its only met1 neighbour is the short X line.
     body = gdstk.Cell("inibit_pair_body")
-    wbl = snap(x["right"] + DIFF_GAP + 2 * DIFF_END)
+    cell_width = snap(x["right"] + 0.2)
+    wbl = snap(cell_width - x["X"] + DIFF_END + DIFF_GAP + DIFF_END)
     g_wal = snap(gate_after(wbl, longest("xwal")))
     x_mid = snap(contact_after(g_wal, longest("xwal")))
     centre = snap(x_mid + DIFF_END + DIFF_GAP / 2)
@@ -364,20 +367,24 @@ def draw_pair():
 
     for xc in (wbl, x_mid, width - x_mid, width - wbl):
         n.contact(xc, narrowest("xwal"))
-    mcon(body, x_mid, X_Y)
-    li_line(body, width - x_mid, X_Y, width - x_mid, XB_Y)
-    mcon(body, width - x_mid, XB_Y)
+    li_line(body, x_mid, CONTACT_Y, x_mid, LOW_Y)
+    mcon(body, x_mid, LOW_Y)
+    mcon(body, width - x_mid, CONTACT_Y)
     for xc in (wbl, width - wbl):
-        li_line(body, xc, X_Y, xc, h["b"])
+        li_line(body, xc, CONTACT_Y, xc, h["b"])
         li_to_met2(body, xc, h["b"])
         rect(body, MET2, xc - LINE2 / 2, 0, xc + LINE2 / 2, h["height"])
 
-    body.add(gdstk.Reference(bit))
-    body.add(gdstk.Reference(bit, origin=(width, 0), rotation=math.pi, x_reflection=True))
+    body.add(gdstk.Reference(bit, origin=(cell_width, 0), rotation=math.pi, x_reflection=True))
+    body.add(gdstk.Reference(bit, origin=(width - cell_width, 0)))
 
     # lines along the pair
-    rect(body, MET1, x["X"] - PAD / 2, X_Y - 0.115, width - x["X"] + PAD / 2, X_Y + 0.115)
-    rect(body, MET1, x["XB"] - PAD / 2, XB_Y - 0.115, width - x["XB"] + PAD / 2, XB_Y + 0.115)
+    def across(key):
+        return cell_width - x[key], width - cell_width + x[key]
+
+    x_ends, xb_ends = across("X"), across("XB")
+    rect(body, MET1, x_ends[0] - PAD / 2, LOW_Y - 0.115, x_ends[1] + PAD / 2, LOW_Y + 0.115)
+    rect(body, MET1, xb_ends[0] - PAD / 2, CONTACT_Y - 0.115, xb_ends[1] + PAD / 2, CONTACT_Y + 0.115)
     for track in (h["wwl"], h["rwl"], h["rwlb"]):
         rect(body, MET3, 0, track - LINE3 / 2, width, track + LINE3 / 2)
     draw_rails(body, width, h)
@@ -388,9 +395,9 @@ def draw_pair():
     rect(body, NWELL, 0, h["p_edge"] - 0.18, width, h["well_top"])
     rect(body, NPC, 0, h["a"] - 0.2, width, h["b"] + 0.2)
 
-    cols = dict(CWL0=x["CWL"], CWL1=width - x["CWL"], RBL0=x["RBL"], RBL1=width - x["RBL"],
-                VDDM1_0=x["VDDM1"], VDDM2_0=x["VDDM2"], VDDM1_1=width - x["VDDM1"],
-                VDDM2_1=width - x["VDDM2"], WBL=wbl, WBLB=width - wbl)
+    cols = dict(WBL=wbl, WBLB=width - wbl)
+    for net, key in (("CWL", "CWL"), ("RBL", "RBL"), ("VDDM1_", "VDDM1"), ("VDDM2_", "VDDM2")):
+        cols[net + "0"], cols[net + "1"] = across(key)
     return body, width, h, cols
 
 
@@ -416,14 +423,16 @@ def draw_rails(cell, width, h):
 
 # DIFFERENTIAL-VDD GENERATOR
 def dvdd_tracks():
-    """met2 tracks; CWL and the rails sit on the pair's columns, so each generator lies under its own"""
-    x = bitcell_x()
-    sw1 = max(2.95, x["VDDM2"] + 0.6)
-    return dict(CWL=x["CWL"], VDDM1=x["VDDM1"], VDDM2=x["VDDM2"],
-                sw1=sw1, sw2=sw1 + 0.5, WBLB=sw1 + 1.1, WBL=sw1 + 1.7)
-
-
-DV_TRACKS = dvdd_tracks()
+    """met2 tracks in the frame of the right-hand cell of a pair; CWL and the rails sit on
+    the cell's columns, so each generator lies under its own column"""
+    _, width, _, cols = draw_pair()
+    offset = width / 2
+    tracks = dict(CWL=cols["CWL1"] - offset, VDDM1=cols["VDDM1_1"] - offset, VDDM2=cols["VDDM2_1"] - offset)
+    tracks["sw1"] = tracks["VDDM2"] + 0.6
+    tracks["sw2"] = tracks["sw1"] + 0.5
+    tracks["WBLB"] = tracks["sw2"] + 0.6
+    tracks["WBL"] = tracks["WBLB"] + 0.6
+    return {key: snap(value) for key, value in tracks.items()}
 
 
 def dvdd_heights(n_names, p_names):
@@ -458,7 +467,7 @@ def draw_logic_side(cell, base, sign, side, write_line):
     length_c = longest(names["an"], names["ap"])
     extra_1 = max(step(names["nna"], names["nnb"]), step(names["npa"], names["npb"]))
     extra_2 = max(step(names["nnb"], names["an"]), step(names["npb"], names["ap"]))
-    c0 = 0.7
+    c0 = DV_TRACKS["CWL"] + 0.3
     g1 = snap(gate_after(c0, length_a))
     c1 = snap(contact_after(g1, length_a, extra_1))
     g2 = snap(gate_after(c1, length_b, extra_1))
@@ -526,9 +535,9 @@ def draw_switch_row(cell, base):
         sp, sn, keeper = f"xs{side}p", f"xs{side}n", f"xk{side}"
         length = longest(sp, sn)
         extra = step(sp, keeper)
-        c_m = DV_TRACKS["VDDM1"]
-        g_s = c_m - GATE_CUT - extra - length / 2
-        c_a = g_s - GATE_CUT - length / 2
+        c_a = 0.6
+        g_s = gate_after(c_a, length)
+        c_m = contact_after(g_s, length, extra)
         g_k = gate_after(c_m, SIZES[keeper][1], extra)
         c_b = contact_after(g_k, SIZES[keeper][1])
         if c_b + DIFF_END + DIFF_GAP / 2 > DV_WIDTH / 2:
@@ -578,11 +587,13 @@ def draw_switch_row(cell, base):
 
 
 DV_WIDTH = None
+DV_TRACKS = {}
 
 
 def draw_dvdd(width):
-    global DV_WIDTH
+    global DV_WIDTH, DV_TRACKS
     DV_WIDTH = width
+    DV_TRACKS = dvdd_tracks()
     cell = gdstk.Cell("inibit_dvdd_body")
     offset = 0.4
     h1 = draw_logic_side(cell, offset, +1, 1, "WBLB")
@@ -608,7 +619,7 @@ def draw_dvdd(width):
     for side, bottom in ((1, offset + h1["b"]), (2, middle - h2["b"])):
         xc = DV_TRACKS[f"sw{side}"]
         rect(cell, MET2, xc - LINE2 / 2, bottom, xc + LINE2 / 2, middle + h3["a"])
-    xc = width - 0.35
+    xc = snap(width - 0.35)
     via(cell, xc, offset)
     via(cell, xc, middle)
     rect(cell, MET2, xc - LINE2 / 2, offset, xc + LINE2 / 2, middle)
@@ -655,14 +666,14 @@ def tile_top():
     rows = [row_base, row_base + h["height"]]
     for k in range(2):
         left = k * pair_width
-        right = left + pair_width
-        top.add(gdstk.Reference(dvdd, origin=(left, 0)))
-        top.add(gdstk.Reference(dvdd, origin=(right, 0), rotation=math.pi, x_reflection=True))
+        middle = left + pair_width / 2
+        top.add(gdstk.Reference(dvdd, origin=(middle, 0), rotation=math.pi, x_reflection=True))
+        top.add(gdstk.Reference(dvdd, origin=(middle, 0)))
         for row in rows:
             top.add(gdstk.Reference(pair, origin=(left, row)))
 
         for net, track in (("WBL", track_wbl), ("WBLB", track_wblb)):
-            ports = (left + DV_TRACKS[net], right - DV_TRACKS[net])
+            ports = (middle - DV_TRACKS[net], middle + DV_TRACKS[net])
             line = left + cols[net]
             rect(top, MET1, ports[0], track - 0.115, ports[1], track + 0.115)
             for xc in ports:
