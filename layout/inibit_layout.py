@@ -5,6 +5,7 @@ import sys
 import gdstk
 
 # DEVICE SIZES (W, L in um)
+# Each must equal its device line in cells/, which LVS compares within 1%.
 SIZES = {
     "xpul": (0.42, 0.15), "xpur": (0.42, 0.15),
     "xpdl": (0.42, 0.15), "xpdr": (0.42, 0.15),
@@ -457,7 +458,9 @@ def split_gate(cell, gate, y_of, h, n_name, p_name, pad_y):
 def draw_logic_side(cell, base, sign, side, write_line):
     """NAND of CWL and the opposite write line, then the switch driver"""
     names = {role: f"x{role[0]}{side}{role[1:]}" for role in ("npa", "npb", "nna", "nnb", "ap", "an")}
-    h = dvdd_heights([names["nna"], names["nnb"], names["an"]], [names["npa"], names["npb"], names["ap"]])
+    # both sides get the same heights, so that they share the VDD rail
+    both = [f"x{role[0]}{k}{role[1:]}" for k in (1, 2) for role in ("nna", "nnb", "an", "npa", "npb", "ap")]
+    h = dvdd_heights(both[:3] + both[6:9], both[3:6] + both[9:])
 
     def y_of(value):
         return base + sign * value

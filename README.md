@@ -77,10 +77,13 @@ Other targets:
 |---|---|
 | `make margins CORNER=sf` | write trip of the selected cell, hold butterflies of column-half-selected cells on the sagged rail, row-half-selected and unselected cells |
 | `make mc CORNER=fs` | the same over 200 fixed-seed mismatch samples, table written to runs/ |
-| `make tile`, `make model`, `make logic` | not built yet; they exit with an error |
+| `make tile` | redraws the pair, the generator and the 2 x 4 tile, then runs `signoff run signoff/tile.toml` (DRC, LVS, extraction, the tile write bench at tt, ss and ff, the planted layout fault) |
+| `make tile-gds`, `make tile-png` | the GDS alone, or the GDS and doc/tile.png |
+| `make model`, `make logic` | not built yet; they exit with an error |
 
 The project needs `signoff`, the sign-off command of this workplace, with
-ngspice 45, Yosys with read_slang, and the sky130A kit under `$PDK_ROOT`.
+ngspice 45, Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, and the
+Python packages in requirements.txt.
 The last line that `signoff run` prints decides: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
 
@@ -97,6 +100,7 @@ stretch corner) at 10 to 15 s a cycle.
 | cells/ | one hand-written SPICE subcircuit a block; inibit_array and inibit_macro hold instances only and are written by tools/gen_levels.py |
 | rtl/, syn/, mk/ | the controller in SystemVerilog, its Yosys script and its make rules |
 | benches/ | plain ngspice decks, one a figure of the specification |
+| layout/ | the gdstk script that draws the pair, the generator and the tile into build/gds/ |
 | tools/ | measurement code (noise margin, write trip, access time, state check) and the stimulus generator |
 | tests/ | pytest tests; tests/cases holds inputs the project writes itself, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
