@@ -10,6 +10,7 @@ JOBS ?= $(shell cores=$$(nproc); runs=$$(awk '/MemAvailable/ {print int($$2 / 36
 	[ "$$runs" -lt "$$cores" ] && cores=$$runs; [ "$$cores" -lt 1 ] && cores=1; echo $$cores)
 
 include mk/ctrl.mk
+include mk/tile.mk
 
 .PHONY: all build typ margins mc test tile model logic clean
 
@@ -50,7 +51,7 @@ test: build
 	exit $$status
 
 # PARTS NOT BUILT YET
-tile model logic:
+model logic:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
