@@ -16,7 +16,7 @@ include mk/tile.mk
 
 all: build
 
-build: build/inibit_ctrl.spice
+build: build/inibit_ctrl.spice tile-gds
 	$(PYTHON) tools/gen_levels.py --check
 	$(PYTHON) tools/stimulus.py --check
 
@@ -41,10 +41,11 @@ mc: build
 # The CPU time of every process under build/signoff is sampled during the run and printed by bench.
 test: build
 	$(PYTHON) -m pytest -q tests
-	@echo "== signoff run $(CONFIG) with $(JOBS) runs at a time"
+	@echo "== signoff run signoff/tile.toml and $(CONFIG), $(JOBS) runs at a time"
 	mkdir -p build/signoff
 	$(PYTHON) tools/cpu_time.py watch --root build/signoff --out build/cpu.json & watcher=$$!; \
-	status=0; $(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
+	status=0; $(SIGNOFF) run signoff/tile.toml -j $(JOBS) || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
 	kill $$watcher; wait $$watcher; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== CPU time"; $(PYTHON) tools/cpu_time.py report build/cpu.json || status=1; \
