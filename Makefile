@@ -12,7 +12,7 @@ JOBS ?= $(shell cores=$$(nproc); runs=$$(awk '/MemAvailable/ {print int($$2 / 36
 include mk/ctrl.mk
 include mk/tile.mk
 
-.PHONY: all build typ margins mc test tile model logic clean
+.PHONY: all build typ margins mc crossings test tile model logic clean
 
 all: build
 
@@ -36,6 +36,14 @@ mc: build
 		| tee runs/mc_$(CORNER).log; status=$${PIPESTATUS[0]}; \
 	{ echo "Written by make mc CORNER=$(CORNER) SAMPLES=$(SAMPLES) from the table of signoff sim; the per-bench spread is in runs/mc_$(CORNER).log."; echo; \
 	cat build/signoff/inibit.sim.write_margin+hold_colhalf+margins/spec/table.md; } > runs/mc_$(CORNER).md; exit $$status
+
+# CROSSINGS
+# each block's shortest bench once at the crossings of the supply and temperature ranges
+CROSSING_BENCHES := write_margin hold_colhalf margins setup_hold read_access
+crossings: build
+	$(PYTHON) tools/crossings_config.py runs/crossings.toml $(CONFIG) -o build/crossings.toml
+	$(SIGNOFF) sim build/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) | tee runs/crossings.log; \
+	exit $${PIPESTATUS[0]}
 
 # WHAT CI RUNS
 # The CPU time of every process under build/signoff is sampled during the run and printed by bench.
