@@ -11,6 +11,8 @@ inibit_ctrl smoke test: latch delay, flag timing and reset release
 .temp 27
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include cells/inibit_latchen.spice
+.include cells/inibit_inlatch.spice
 .include build/inibit_ctrl.spice
 
 * SUPPLY

@@ -14,25 +14,35 @@ module inibit_ctrl (
     output logic       WR
 );
 
-    logic open;
+    logic gate;
+    logic gate_n;
     logic cen_latched;
     logic wen_latched;
     logic armed;
 
+    // LATCH ENABLE
     // The latches reopen only after CLK is low and both windows have closed
     // at their far ends, so a new address cannot reach the drivers while the
     // old window is still open.
-    assign open = ~CLK & ~RDENF & ~WRENF;
+    inibit_latchen enable (
+        .CLK(CLK), .RDENF(RDENF), .WRENF(WRENF), .G(gate), .GB(gate_n)
+    );
 
     // INPUT LATCHES
-    always_latch begin
-        if (open) begin
-            cen_latched <= CEN;
-            wen_latched <= WEN;
-            AQ          <= A;
-            DQ          <= D;
-        end
-    end
+    // Hand-written standard-Vt cells. The kit's latches have high-Vt
+    // pull-ups and miss the low phase at ss and 1.0 V.
+    inibit_inlatch latch_cen (.D(CEN), .G(gate), .GB(gate_n), .Q(cen_latched));
+    inibit_inlatch latch_wen (.D(WEN), .G(gate), .GB(gate_n), .Q(wen_latched));
+    inibit_inlatch latch_a0  (.D(A[0]), .G(gate), .GB(gate_n), .Q(AQ[0]));
+    inibit_inlatch latch_a1  (.D(A[1]), .G(gate), .GB(gate_n), .Q(AQ[1]));
+    inibit_inlatch latch_a2  (.D(A[2]), .G(gate), .GB(gate_n), .Q(AQ[2]));
+    inibit_inlatch latch_a3  (.D(A[3]), .G(gate), .GB(gate_n), .Q(AQ[3]));
+    inibit_inlatch latch_a4  (.D(A[4]), .G(gate), .GB(gate_n), .Q(AQ[4]));
+    inibit_inlatch latch_a5  (.D(A[5]), .G(gate), .GB(gate_n), .Q(AQ[5]));
+    inibit_inlatch latch_d0  (.D(D[0]), .G(gate), .GB(gate_n), .Q(DQ[0]));
+    inibit_inlatch latch_d1  (.D(D[1]), .G(gate), .GB(gate_n), .Q(DQ[1]));
+    inibit_inlatch latch_d2  (.D(D[2]), .G(gate), .GB(gate_n), .Q(DQ[2]));
+    inibit_inlatch latch_d3  (.D(D[3]), .G(gate), .GB(gate_n), .Q(DQ[3]));
 
     // RESET RELEASE
     // Set by the first CLK fall after RSTN rises, so the flags stay 0 until

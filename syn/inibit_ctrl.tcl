@@ -10,7 +10,11 @@ if {![file isfile $liberty]} {
 }
 
 # READ
-yosys read_slang [file join $root rtl inibit_ctrl.sv]
+# The latch enable and the input latches are hand-written cells (cells/), so
+# their models are read for the ports alone and kept as black boxes.
+yosys read_slang [file join $root rtl inibit_ctrl.sv] [file join $root rtl inibit_latchen.sv] \
+    [file join $root rtl inibit_inlatch.sv] --top inibit_ctrl \
+    --blackboxed-module inibit_latchen --blackboxed-module inibit_inlatch
 yosys read_liberty -lib $liberty
 yosys hierarchy -check -top inibit_ctrl
 
@@ -24,12 +28,12 @@ yosys dfflibmap -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 yosys abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 yosys opt_clean -purge
 
-# LATCH ENABLE DRIVE
-# The NOR of CLK and the two windows opens all twelve latches. An x1 gate with
-# high-Vt pull-ups takes about 12 ns to rise at ss and 1.1 V, so it is upsized;
-# the assertion stops the build if synthesis ever maps it differently.
-yosys chtype -map sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__nor3_4 t:sky130_fd_sc_hd__nor3_1
-yosys select -assert-count 1 t:sky130_fd_sc_hd__nor3_4
+# INPUT PATH
+# No kit latch may take an input: their high-Vt pull-ups miss the low phase at
+# ss and 1.0 V.
+yosys select -assert-count 1 t:inibit_latchen
+yosys select -assert-count 12 t:inibit_inlatch
+yosys select -assert-none t:sky130_fd_sc_hd__dl*
 
 # CHECKS
 yosys select -assert-none t:\$*

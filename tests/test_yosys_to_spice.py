@@ -101,6 +101,15 @@ def test_counts_printed(tmp_path):
     assert "2 cells" in result.stdout and "transistors" in result.stdout
 
 
+def test_own_cell_follows_its_subckt(tmp_path):
+    result, text = run("yosys_own_cell.json", tmp_path, "--cells", str(ROOT / "cells" / "inibit_inlatch.spice"))
+    assert result.returncode == 0, result.stderr
+
+    # the cell's own port order, with its VDD and VSS on the rails
+    assert instances(text) == {"Xlatch_d": ["D", "G", "GB", "Q", "VDD", "VSS", "inibit_inlatch"]}
+    assert "1 cells, 10 transistors" in result.stdout
+
+
 def test_help():
     result = subprocess.run([sys.executable, str(TOOL), "--help"], capture_output=True, text=True)
     assert result.returncode == 0
@@ -111,6 +120,8 @@ def test_help():
 
 @pytest.mark.parametrize("case, options, message", [
     ("yosys_missing_cell.json", [], "$_DLATCH_P_, which is not in the kit SPICE"),
+    ("yosys_own_cell.json", [], "inibit_inlatch, which is not in the kit SPICE or a --cells file"),
+    ("yosys_own_cell.json", ["--cells", "cells/nokit_latch.spice"], "cell SPICE file not found"),
     ("yosys_unknown_pin.json", [], "connects Z, which the kit cell does not have"),
     ("yosys_garbled.json", [], "not valid JSON"),
     ("yosys_no_such_case.json", [], "JSON netlist not found"),

@@ -38,7 +38,7 @@ def array():
 
 def macro():
     pins = " ".join(["CLK RSTN CEN WEN", names("A", 6), names("D", BITS), names("Q", BITS), "VDD VDDA VSS"])
-    leaves = ["predec", "rowdrv", "cwldrv", "wdrv", "tsb", "dout", "wingate"]
+    leaves = ["latchen", "inlatch", "predec", "rowdrv", "cwldrv", "wdrv", "tsb", "dout", "wingate"]
     lines = [HEADER, *(f".include inibit_{leaf}.spice" for leaf in leaves), ".include inibit_array.spice", "",
              f".subckt inibit_macro {pins}", "", "* CONTROL"]
     # The windows are fed back from their far ends, so the latches open only once both have closed.
