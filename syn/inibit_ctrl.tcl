@@ -22,8 +22,8 @@ yosys hierarchy -check -top inibit_ctrl
 yosys synth -top inibit_ctrl -flatten
 
 # MAP TO KIT CELLS
-# The lpflow cells are kept out because the inputisolatch is otherwise picked
-# for the plain latches and the power-gating cells need rails we do not have.
+# The lpflow cells are kept out because their power-gating cells need rails
+# we do not have.
 yosys dfflibmap -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 yosys abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 yosys opt_clean -purge

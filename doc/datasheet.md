@@ -43,7 +43,7 @@ Timing rules:
 | rule | value | source |
 |---|---|---|
 | clock period, low and high phase | 40 ns, 20 ns each | specification |
-| input setup to CLK rise (A, D, CEN, WEN) | 10 ns | critical bench, inputs valid only from 10 ns before to 2 ns after the rise |
+| input setup to CLK rise (A, D, CEN, WEN) | 10 ns | setup_hold bench, inputs valid only from 10 ns before to 2 ns after the rise |
 | input hold after CLK rise | 2 ns | the same bench |
 | CEN after RSTN release | high through the first CLK rise after release | controller design |
 
@@ -75,8 +75,22 @@ All figures are from the schematic netlists with estimated wire loads, in the
 | checkerboard at 1.0 V (stretch) | 144 to 176 errors a segment, unmet | ss, 1.0 V, 0 C | 0 |
 | write margin at 0.9 V (stretch) | 181 mV | tt, 0.9 V, 27 C | at least 60 mV |
 
-At 1.0 V, ss, 0 C, writes of 1 fail and reads of 1 return 0; the cause has not
-been analysed yet.
+The 1.0 V figure above predates the hand-written input latches. The kit
+latches, whose pull-ups are high-Vt devices, let rising inputs reach the
+predecoders up to 9 ns after CLK rise at that corner (doc/failures.md). Runs
+of `signoff sim` at ss and 0 C with the hand-written latches give:
+
+| figure | 1.1 V | 1.0 V |
+|---|---|---|
+| CLK fall to the last latch or predecoder output, checkerboard writes | 6.0 ns | 12.5 ns |
+| setup_hold bench, setup 10 ns and hold 2 ns | 0 errors | 0 errors |
+| shortest setup tried that setup_hold passes (hold 2 ns) | 0.5 ns | 4 ns (3 ns fails) |
+| checkerboard, all four segments | not run | 0 errors |
+
+Both setup figures are counted at the PWL sources, ahead of the testbench's
+kit buffers. At 1.0 V those buffers delay CLK rise by 2.9 ns, a rising data
+edge by 1.0 ns and a falling one by 3.3 ns, so the setup seen at the macro's
+pins differs from the figure by up to 2 ns.
 
 No block is drawn yet, so no figure is extracted and the cell area is not
 known until the tile is drawn.
