@@ -92,6 +92,11 @@ kit buffers. At 1.0 V those buffers delay CLK rise by 2.9 ns, a rising data
 edge by 1.0 ns and a falling one by 3.3 ns, so the setup seen at the macro's
 pins differs from the figure by up to 2 ns.
 
+The hand-written latches use standard-Vt pMOS, which leak more than the kit's
+high-Vt ones. The standby bench at ff, 1.3 V, 70 C (`signoff sim`, after the
+change) gives 1.73 uA from VDD and VDDA together, against 1.58 uA in the table,
+while VDDA stays at 0.97 nA a bit.
+
 No block is drawn yet, so no figure is extracted and the cell area is not
 known until the tile is drawn.
 

@@ -12,7 +12,7 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 - Seen in: the checkerboard's stretch row at ss, 1.0 V, 0 C, with 144 to 176 errors a segment. Every failing write was one whose inputs rose in that cycle.
 - Cause: the kit cells of the input path. A short copy of the checkerboard deck (first six writes of segment 1, `signoff sim` at ss with vdd = 1.0 and temp = 0) shows the chain from CLK fall. WREN fell after 2.5 ns, the nor3_4 latch enable rose 7.7 ns later, and a dlxtp_1 latch then took 15.5 ns to raise AQ0. AQ0 rose 6.5 ns after CLK rise and the last predecoder output 9.1 ns after it, while the write window was already open on the old column. Falling outputs were about 5 ns faster. Every pull-up in sky130_fd_sc_hd is a high-Vt pMOS. At ss and 0 C a 1 um device gives 1.4 uA at 1.0 V against 5.1 uA at 1.1 V, where a standard-Vt one gives 10.2 uA and 19.8 uA (one-device DC run at full gate and drain voltage, not committed). The latch has two such pull-up stages and the enable a stack of three.
-- Fix: the latch enable (inibit_latchen) and the twelve input latches (inibit_inlatch) are hand-written standard-Vt cells. The RTL instantiates them, Yosys keeps them as black boxes and tools/yosys_to_spice.py takes their pin order from cells/. CLK reaches G through one gate, so at ss and 1.1 V G falls 0.7 ns and GB rises 1.2 ns after CLK rise. The flags and the reset flop stay kit cells. The new cells add VDD leakage, not VDDA leakage. The controller's VDD current with the clock low and reset asserted rises from 0.7 nA to 159 nA at ff, 1.3 V, 70 C, nearly all of it through the standard-Vt pMOS (one-deck operating point, not committed).
+- Fix: the latch enable (inibit_latchen) and the twelve input latches (inibit_inlatch) are hand-written standard-Vt cells. The RTL instantiates them, Yosys keeps them as black boxes and tools/yosys_to_spice.py takes their pin order from cells/. CLK reaches G through one gate, so at ss and 1.1 V G falls 0.7 ns and GB rises 1.2 ns after CLK rise. The flags and the reset flop stay kit cells. The new cells add VDD leakage, not VDDA leakage. The controller's VDD current with the clock low and reset asserted rises from 0.7 nA to 159 nA at ff, 1.3 V, 70 C, nearly all of it through the standard-Vt pMOS (one-deck operating point, not committed). The standby bench at ff gives 1.73 uA from VDD and VDDA (1.58 uA in CI before the change) and an unchanged 0.97 nA a bit from VDDA.
 - Runs after the fix, all at ss and 0 C: the same short deck writes all six words, and the input path settles 6.0 ns after CLK fall at 1.1 V and 12.5 ns after it at 1.0 V (10.9 ns and 28.3 ns with the kit cells). setup_hold passes at 1.1 V and 1.0 V (it gave 20 errors at 1.0 V before). All four checkerboard segments give 0 errors at 1.0 V, and read_access at 1.1 V is 8.39 ns (8.54 ns in CI before the change).
 
 ## The write margin does not depend on the differential-VDD assist
