@@ -95,7 +95,7 @@ stretch corner) at 10 to 15 s a cycle.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; inibit_array and inibit_macro hold instances only and are written by tools/gen_levels.py |
-| rtl/, syn/, mk/ | the controller in SystemVerilog, its Yosys script and its make rules |
+| rtl/, syn/, mk/ | the controller in SystemVerilog with models of its two hand-written cells, its Yosys script and its make rules |
 | benches/ | plain ngspice decks, one a figure of the specification |
 | tools/ | measurement code (noise margin, write trip, access time, state check) and the stimulus generator |
 | tests/ | pytest tests; tests/cases holds inputs the project writes itself, tests/faults the planted faults |
