@@ -20,7 +20,7 @@ Dropped-VDD Read for Power Reduction" (IEEE Transactions on VLSI Systems,
         |                              |
  +------v-------+ AQ DQ RD WR    +-----v-------+ RDEN, WREN
  | inibit_ctrl  |--------------->| wingate     |-------------------+
- | kit cells    |<---------------| hand-drawn  | from CLK rise     |
+ | hand latches |<---------------| hand-drawn  | from CLK rise     |
  +------+-------+ RDEN WREN back +-------------+                   |
         | AQ                                                       |
  +------v------+ RWL RWLB WWL +--------------------------------+    |
@@ -98,7 +98,7 @@ stretch corner) at 10 to 15 s a cycle.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; inibit_array and inibit_macro hold instances only and are written by tools/gen_levels.py |
-| rtl/, syn/, mk/ | the controller in SystemVerilog, its Yosys script and its make rules |
+| rtl/, syn/, mk/ | the controller in SystemVerilog with models of its two hand-written cells, its Yosys script and its make rules |
 | benches/ | plain ngspice decks, one a figure of the specification |
 | layout/ | the gdstk script that draws the pair, the generator and the tile into build/gds/ |
 | tools/ | measurement code (noise margin, write trip, access time, state check) and the stimulus generator |
