@@ -7,22 +7,22 @@ import gdstk
 # DEVICE SIZES (W, L in um)
 # Each must equal its device line in cells/, which LVS compares within 1%.
 SIZES = {
-    "xpul": (0.42, 0.15), "xpur": (0.42, 0.15),
+    "xpul": (0.42, 0.25), "xpur": (0.42, 0.25),
     "xpdl": (0.42, 0.15), "xpdr": (0.42, 0.15),
     "xaxl": (0.42, 0.15), "xaxr": (0.42, 0.15),
     "xrdp": (1.0, 0.18), "xrdn": (0.42, 0.15),
     "xrgn": (0.42, 0.15), "xrgp": (1.0, 0.15),
-    "xwal": (0.55, 0.15), "xwar": (0.55, 0.15),
+    "xwal": (1.0, 0.15), "xwar": (1.0, 0.15),
     "xn1pa": (0.42, 0.15), "xn1pb": (0.42, 0.15),
     "xn1na": (0.42, 0.5), "xn1nb": (0.42, 0.15),
     "xa1p": (0.84, 0.15), "xa1n": (0.42, 0.15),
     "xs1p": (1.0, 0.15), "xs1n": (0.42, 0.15),
-    "xk1": (0.42, 1.0),
+    "xk1": (0.42, 4.0),
     "xn2pa": (0.42, 0.15), "xn2pb": (0.42, 0.15),
     "xn2na": (0.42, 0.5), "xn2nb": (0.42, 0.15),
     "xa2p": (0.84, 0.15), "xa2n": (0.42, 0.15),
     "xs2p": (1.0, 0.15), "xs2n": (0.42, 0.15),
-    "xk2": (0.42, 1.0),
+    "xk2": (0.42, 4.0),
 }
 
 # LAYERS
@@ -527,9 +527,36 @@ def strap(cell, x_from, x_to, y):
     via(cell, x_to, y)
 
 
+def draw_keeper(cell, name, x, bottom, sign):
+    """pMOS across a vertical strip, so that a longer keeper adds height and not width;
+    returns the y of its drain contact, gate pad and source contact"""
+    width, length = SIZES[name]
+    drain = bottom + DIFF_END
+    gate = drain + GATE_CUT + length / 2
+    source = gate + length / 2 + GATE_CUT
+    rect(cell, DIFF, x - width / 2, bottom, x + width / 2, source + DIFF_END)
+    rect(cell, POLY, x - width / 2 - ENDCAP, gate - length / 2, x + width / 2 + ENDCAP, gate + length / 2)
+    for y in (drain, source):
+        licon(cell, x, y)
+
+    # gate pad beside the strip, at the drain end
+    pad_x = x + sign * (width / 2 + KEEPER_PAD)
+    pad_y = gate - length / 2 + 0.135
+    rect(cell, POLY, x, pad_y - 0.135, pad_x, pad_y + 0.135)
+    poly_contact(cell, pad_x, pad_y)
+    box(cell, NPC, pad_x, pad_y, 0.4, 0.4)
+    return drain, pad_x, pad_y, source
+
+
+KEEPER_PAD = 0.39   # strip edge to gate pad centre, which keeps the pad's npc clear of the gate
+
+
 def draw_switch_row(cell, base):
     """power switches and keepers of both rails, side 2 mirrored"""
-    h = dvdd_heights(["xs1n", "xs2n"], ["xs1p", "xk1", "xs2p", "xk2"])
+    h = dvdd_heights(["xs1n", "xs2n"], ["xs1p", "xs2p"])
+    keeper_top = h["p_edge"] + 2 * (DIFF_END + GATE_CUT) + longest("xk1", "xk2")
+    h["p_top"] = max(h["p_top"], keeper_top)
+    h["rail"] = snap(h["p_top"] + 0.75)
     tracks = {}
     for side in (1, 2):
         def x_of(value, side=side):
@@ -537,19 +564,16 @@ def draw_switch_row(cell, base):
 
         sp, sn, keeper = f"xs{side}p", f"xs{side}n", f"xk{side}"
         length = longest(sp, sn)
-        extra = step(sp, keeper)
         c_a = 0.6
         g_s = gate_after(c_a, length)
-        c_m = contact_after(g_s, length, extra)
-        g_k = gate_after(c_m, SIZES[keeper][1], extra)
-        c_b = contact_after(g_k, SIZES[keeper][1])
-        if c_b + DIFF_END + DIFF_GAP / 2 > DV_WIDTH / 2:
+        c_m = contact_after(g_s, length)
+        x_k = c_m + DIFF_END + DIFF_GAP + SIZES[keeper][0] / 2
+        if x_k + SIZES[keeper][0] / 2 + KEEPER_PAD + 0.5 > DV_WIDTH / 2:
             sys.exit(f"{keeper}: the switch row no longer fits in half the column pitch")
         n = Row(cell, base + h["n_edge"], +1)
         p = Row(cell, base + h["p_edge"], +1)
         n.device(sn, x_of(c_a), x_of(g_s), x_of(c_m))
-        p.device(sp, x_of(c_a), x_of(g_s), x_of(c_m), right_next=keeper)
-        p.device(keeper, x_of(c_m), x_of(g_k), x_of(c_b), left_next=sp)
+        p.device(sp, x_of(c_a), x_of(g_s), x_of(c_m))
 
         # switch gate: pad pulled toward the rail contact, which does not cross the gap
         pad = x_of(g_s + 0.2)
@@ -561,20 +585,18 @@ def draw_switch_row(cell, base):
         rect(cell, POLY, min(pad, x_of(g_s)), base + h["a"] - 0.135, max(pad, x_of(g_s)), base + h["a"] + 0.135)
         strap(cell, pad, DV_TRACKS[f"sw{side}"], base + h["a"])
 
-        # keeper gate to VSS
-        length = SIZES[keeper][1]
-        rect(cell, POLY, x_of(g_k) - length / 2, base + h["b"] - 0.135, x_of(g_k) + length / 2, base + h["p_edge"])
-        poly_contact(cell, x_of(g_k), base + h["b"])
-        li_line(cell, x_of(g_k), base + h["b"], x_of(g_k), base)
+        # keeper from the VDDM contact up to the VDDA rail, gate down to VSS
+        drain, pad_x, pad_y, source = draw_keeper(cell, keeper, x_of(x_k), base + h["p_edge"], 1 if side == 1 else -1)
+        li_line(cell, pad_x, pad_y, pad_x, base)
+        li_line(cell, x_of(x_k), source, x_of(x_k), base + h["rail"])
 
         n_low, _ = n.contact(x_of(c_a), SIZES[sn][0])
         n.contact(x_of(c_m), SIZES[sn][0])
         p_low, _ = p.contact(x_of(c_a), SIZES[sp][0])
-        p.contact(x_of(c_m), narrowest(sp, keeper))
-        p.contact(x_of(c_b), SIZES[keeper][0])
+        p.contact(x_of(c_m), SIZES[sp][0])
         li_line(cell, x_of(c_a), n_low, x_of(c_a), base + h["rail"])
-        li_line(cell, x_of(c_b), p_low, x_of(c_b), base + h["rail"])
         li_line(cell, x_of(c_m), p_low, x_of(c_m), base + h["pad"])
+        li_line(cell, x_of(c_m), drain, x_of(x_k), drain)
 
         # rail taps on the VDDM column
         rail = DV_TRACKS[f"VDDM{side}"]
