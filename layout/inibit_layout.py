@@ -548,13 +548,15 @@ def draw_keeper(cell, name, x, bottom, sign):
     return drain, pad_x, pad_y, source
 
 
-KEEPER_PAD = 0.39   # strip edge to gate pad centre, which keeps the pad's npc clear of the gate
+KEEPER_PAD = 0.39       # strip edge to gate pad centre, which keeps the pad's npc clear of the gate
+KEEPER_BOTTOM = 0.58    # strip bottom over the VSS rail, whose tap the strip's well clears
+KEEPER_WELL = 0.45      # half-width of the well around the strip
 
 
 def draw_switch_row(cell, base):
     """power switches and keepers of both rails, side 2 mirrored"""
     h = dvdd_heights(["xs1n", "xs2n"], ["xs1p", "xs2p"])
-    keeper_top = h["p_edge"] + 2 * (DIFF_END + GATE_CUT) + longest("xk1", "xk2")
+    keeper_top = KEEPER_BOTTOM + 2 * (DIFF_END + GATE_CUT) + longest("xk1", "xk2")
     h["p_top"] = max(h["p_top"], keeper_top)
     h["rail"] = snap(h["p_top"] + 0.75)
     tracks = {}
@@ -567,7 +569,8 @@ def draw_switch_row(cell, base):
         c_a = 0.6
         g_s = gate_after(c_a, length)
         c_m = contact_after(g_s, length)
-        x_k = c_m + DIFF_END + DIFF_GAP + SIZES[keeper][0] / 2
+        # The keeper strip starts beside the switch nMOS, so its well keeps 0.34 um from that diffusion.
+        x_k = c_m + DIFF_END + 0.36 + KEEPER_WELL
         if x_k + SIZES[keeper][0] / 2 + KEEPER_PAD + 0.5 > DV_WIDTH / 2:
             sys.exit(f"{keeper}: the switch row no longer fits in half the column pitch")
         n = Row(cell, base + h["n_edge"], +1)
@@ -586,9 +589,16 @@ def draw_switch_row(cell, base):
         strap(cell, pad, DV_TRACKS[f"sw{side}"], base + h["a"])
 
         # keeper from the VDDM contact up to the VDDA rail, gate down to VSS
-        drain, pad_x, pad_y, source = draw_keeper(cell, keeper, x_of(x_k), base + h["p_edge"], 1 if side == 1 else -1)
+        drain, pad_x, pad_y, source = draw_keeper(cell, keeper, x_of(x_k), base + KEEPER_BOTTOM, 1 if side == 1 else -1)
         li_line(cell, pad_x, pad_y, pad_x, base)
         li_line(cell, x_of(x_k), source, x_of(x_k), base + h["rail"])
+        rect(cell, NWELL, x_of(x_k) - KEEPER_WELL, base + KEEPER_BOTTOM - 0.18, x_of(x_k) + KEEPER_WELL, base + h["p_edge"])
+        width = SIZES[keeper][0] / 2 + 0.125
+        rect(cell, PSDM, x_of(x_k) - width, base, x_of(x_k) + width, base + h["p_edge"])
+
+        # implant and npc of the switch nMOS stop short of the keeper
+        rect(cell, NSDM, x_of(0), base + h["n_edge"] - 0.125, x_of(c_m + DIFF_END + 0.2), base + h["n_top"] + 0.125)
+        rect(cell, NPC, x_of(0), base + h["a"] - 0.2, x_of(c_m + 0.3), base + h["b"] + 0.2)
 
         n_low, _ = n.contact(x_of(c_a), SIZES[sn][0])
         n.contact(x_of(c_m), SIZES[sn][0])
@@ -597,6 +607,7 @@ def draw_switch_row(cell, base):
         li_line(cell, x_of(c_a), n_low, x_of(c_a), base + h["rail"])
         li_line(cell, x_of(c_m), p_low, x_of(c_m), base + h["pad"])
         li_line(cell, x_of(c_m), drain, x_of(x_k), drain)
+        li_line(cell, x_of(c_m), n_low, x_of(c_m), drain)
 
         # rail taps on the VDDM column
         rail = DV_TRACKS[f"VDDM{side}"]
@@ -605,9 +616,7 @@ def draw_switch_row(cell, base):
             rect(cell, MET1, min(rail, x_of(c_m)) - 0.145, y - 0.115, max(rail, x_of(c_m)) + 0.145, y + 0.115)
             via(cell, rail, y)
         tracks[side] = base + h["n_contact"]
-    rect(cell, NSDM, 0, base + h["n_edge"] - 0.125, DV_WIDTH, base + h["n_top"] + 0.125)
     rect(cell, PSDM, 0, base + h["p_edge"] - 0.125, DV_WIDTH, base + h["p_top"] + 0.125)
-    rect(cell, NPC, 0, base + h["a"] - 0.2, DV_WIDTH, base + h["b"] + 0.2)
     return h, tracks
 
 
