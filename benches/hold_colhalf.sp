@@ -74,6 +74,9 @@ print flips write_errors
 * one with VDDM1 at the low point of the write of 0, one with VDDM2 at that of the write of 1;
 * upsets in the writes go to disturbed.txt, and any upset lowers the sample by vdd
 echo "$flipcount $missedcount" > disturbed.txt
+* Each sweep point solves the whole column again, so device bypass is turned on for the sweeps: the
+* column does not move, and the sweeps took half the time with the same margins (runs/simulator_settings.md).
+option bypass=1
 foreach side 1 2
   alter vbvddm1 dc = $vs
   alter vbvddm2 dc = $vs
