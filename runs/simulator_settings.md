@@ -66,7 +66,7 @@ The coarser sweep reads 0.1 to 2.5 mV lower on every sample, and the sag and ups
 
 Device bypass (`option bypass=1`, set in the control block after the writes, so only the sweeps use it)
 gave the same margins (347.23 mV at fs, both ways, `signoff sim SCRATCH hold_t2 hold_fast --corner fs
---samples 0`, each run twice on the extracted pair of commit 6f0d1ba) and about 10% less CPU time:
+--samples 0`, each run twice on the extracted pair of commit ab3690d) and about 10% less CPU time:
 17.2 and 18.0 s against 18.4 and 20.9 s user time for the whole `signoff sim`, measured beside a CI
 run, so the figures are rough. With the drawn pair the sweeps still take some 40 Newton steps a point
 and most of a sample's time; powering the column down for the sweeps made that worse.
