@@ -91,13 +91,122 @@ Findings
    * - P3
      - No bench tests input setup and hold, so a slow latch and predecoder could pass every row.
      - serious
-     - The critical bench holds each input valid only from 10 ns before CLK rise to 2 ns after it, with inverted values outside, at every corner. The datasheet states these times.
-     - critical at every corner
+     - A short whole-macro bench, setup_hold, holds each input valid only from 10 ns before CLK rise to 2 ns after it, with inverted values outside, at every corner. It first lived in the critical bench, which now keeps its inputs steady through the cycle at half the cost. The datasheet states these times.
+     - setup_hold at every corner and at ss, 1.0 V, 0 C
    * - P4
      - A release of RSTN in a low phase followed by an access at the next rise is dropped.
      - minor
      - The pin table requires CEN high through the first CLK rise after release. The controller smoke deck releases reset in both phases.
      - controller smoke deck; the reset test of the logic bench is not built yet
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as a designer reads it, its runs were repeated at the kit's skew corners,
+and the plan of the next work was read against the specification. R1 to R4 were repaired on the design,
+R5 to R9 changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - write_margin at fs, 1.1 V (slow nMOS, fast pMOS) gave 193 and 206 mV against 305 and 389 mV at sf, and its lowest of 200 mismatch samples was 101 mV. The first cut never held fs to the row.
+     - serious
+     - R1_FIX
+     - write_margin and rail_sag at sf and fs, 0 and 70 C; make margins (with and without the assist); make mc (runs/)
+   * - R2
+     - The checkerboard at ss, 1.0 V, 0 C failed with 144 to 176 errors a segment. The kit latches (high-Vt pull-ups) behind a nor3_4 enable left AQ0 rising 6.5 ns after CLK rise, so CWL opened on the old column select.
+     - serious for the stretch row
+     - The latch enable and the twelve input latches are hand-written standard-Vt cells. The input path settles 6.0 ns after CLK fall at ss, 1.1 V, 0 C (13.8 ns of the low phase left) and 12.5 ns after it at 1.0 V.
+     - setup_hold at every corner, setup_hold_errors_1v0 at ss 1.0 V, checkerboard_1v0
+   * - R3
+     - standby checked its three patterns in a shell loop whose status was the last one's, and no row judged the state check, so a flip in the all-0 or all-1 pattern was lost.
+     - moderate
+     - Every pattern's check runs, any failed check fails the bench, and rows hold the state checks of standby, read_access and power to 0. A run with one cell of the all-0 pattern expected at 1 (a scratch copy of the case, not committed) gave ``standby_errors`` 1 and failed the row.
+     - standby_errors, read_access_errors, power_errors
+   * - R4
+     - CI took 55 to 60 minutes and 222 to 286 CPU-minutes on 8 cores, about 115 minutes on a 2-core machine before the tile, the model, the logic and the flow.
+     - serious
+     - R4_FIX
+     - the CPU table printed by ``make test``; runs/simulator_settings.md
+   * - R5
+     - Once the pair and generator are drawn, faults patched into their schematics no longer reach a simulation.
+     - serious
+     - The assist's fault patches the generator's schematic and the layout script alike and redraws the GDS. The read path's fault sits in the tristate buffer, which stays a schematic.
+     - faults of signoff/inibit.toml
+   * - R6
+     - A slip that only removes the assist can leave a rebalanced cell above 120 mV.
+     - serious
+     - The assist's fault (the write bitline inputs of the generator's AND gates swapped) is aimed at rail_sag, which holds the sag inside the plan's band of 100 to 250 mV.
+     - fault dvdd_and_inputs_swapped
+   * - R7
+     - The tile's LVS reads labels in its top cell only, so a swapped label inside a leaf could pass.
+     - serious
+     - signoff/tile.toml lists the pair, the generator and the tile, each with its layout, so each gets DRC and LVS.
+     - signoff/tile.toml
+   * - R8
+     - A model fitted to slowed blocks tracks slowed transistors, and a flow that synthesises the RTL again routes another netlist.
+     - serious
+     - Planned with the model and the flow, which are not built yet.
+     - signoff/pending
+   * - R9
+     - The kit's skew files are named the other way round from the specification's intent, so a row held at one of them could sit on the easy corner.
+     - serious
+     - The locked rows write_margin and hold_colhalf run at both skew corners.
+     - write_margin, hold_colhalf
+
+Review of the input latch change
+--------------------------------
+
+The hand-written input latches of R2 change the architecture, so the change was reviewed on its own.
+The review used small decks (controller, decoders and drivers with the array as wire capacitance, at
+ss 1.1 V and 1.0 V 0 C, ff 1.3 V 70 C, and both skews at 0 and 70 C) and no whole-macro run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - OpenROAD stops on the controller netlist with no LEF for inibit_latchen, and OpenSTA with the kit's Liberty sees the thirteen hand cells as black boxes, so the flow's slack rows would time only the reset flop.
+     - serious for the flow
+     - Planned with the flow: the hand-written latches and their enable move out of the routed controller to the macro level beside the window gate, which is simulated as transistors, or they get drawn cells with abstracts and timing views. Not done yet.
+     - signoff/pending (flow)
+   * - L2
+     - The read and write flags are still kit gates with stacked high-Vt pull-ups. At ss, 1.0 V, 0 C with 10 ns setup, WR crosses 50% 0.7 ns after CLK rise, so the write window opens 6.7 ns after CLK against 1.4 ns at 1.1 V.
+     - moderate
+     - None yet. Within the supply range WR settles 6.2 ns before CLK rise at ss, 1.1 V, 0 C and 5.6 ns at sf, 0 C, and the 1.0 V checkerboard and setup_hold rows pass. Standard-Vt flag gates are the fix if the 1.0 V room is wanted.
+     - setup_hold_errors_1v0, checkerboard_1v0
+   * - L3
+     - setup_hold checks only the final states, so a late window passes. At ss, 1.1 V, 0 C the read window opens 1.47 ns after CLK at 10 ns setup and 3.84 ns after it at 0.5 ns setup, about 2.4 ns more read access.
+     - moderate
+     - The datasheet gives 10 ns setup and 2 ns hold, the times the bench holds, and the low-phase room of the input path, not the shortest setup that still wrote.
+     - setup_hold, read_access
+   * - L4
+     - At 1.0 V the testbench's kit buffer delays CLK by 3.15 ns and a rising input by 1.1 ns, so the 2 ns hold at the sources is about 0.04 ns at the pins.
+     - minor
+     - None. The pin rules are stated at 1.1 to 1.3 V, where the hold needed at the pins is at most 0 ns at every corner of the review.
+     - setup_hold at every corner
+   * - L5
+     - The controller's RDENF and WRENF are called the windows' far ends, but the macro connects them to the window gate's outputs.
+     - minor
+     - None in the schematic, where no window is active in any low phase. To be taken from the last driver once wire resistance is extracted.
+     - setup_hold
+   * - L6
+     - The behavioural model of the input latch ignores GB, so a swapped or stuck GB would pass a logic bench.
+     - minor
+     - To be mended with the logic bench.
+     - signoff/pending (logic)
 
 Ports changed from the plan
 ---------------------------
