@@ -23,8 +23,17 @@ typ: build
 	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt -j $(JOBS)
 
 # CELL MARGINS
+# write margin at the corner's temperature, 1.1 V and 0.9 V, with the assist and with its switches held on (assist=0)
+temp_tt := 27
+temp_ss := 0
+temp_ff := 70
+temp_sf := 70
+temp_fs := 70
+TEMP ?= $(temp_$(CORNER))
+
 margins: build
-	$(SIGNOFF) sim $(CONFIG) write_margin hold_colhalf margins --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(CONFIG) hold_colhalf margins --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(CONFIG) write_margin --corner $(CORNER) --samples 0 --at assist=1,0 --at vdd=1.1,0.9 --at temp=$(TEMP) -j 3
 
 # Mismatch runs write their table into runs/, which is committed with the results.
 mc: build

@@ -27,8 +27,16 @@ xrow15 vdd vdd rden wren rwl15 rwlb15 wwl15 vdd 0 inibit_rowdrv
 xcwl0 vdd wren cwl0 vdd 0 inibit_cwldrv
 xcwl1 0 wren cwl1 vdd 0 inibit_cwldrv
 xwd d cwl0 cwl1 wbl wblb vdd vlow inibit_wdrv
-xdv0 cwl0 wbl wblb vddm1_0 vddm2_0 vdd vdda 0 inibit_dvdd
-xdv1 cwl1 wbl wblb vddm1_1 vddm2_1 vdd vdda 0 inibit_dvdd
+xdv0 dvcwl0 wbl wblb vddm1_0 vddm2_0 vdd vdda 0 inibit_dvdd
+xdv1 dvcwl1 wbl wblb vddm1_1 vddm2_1 vdd vdda 0 inibit_dvdd
+
+* ASSIST SETTING
+* assist = 0 ties the generators' CWL inputs to ground, so both rails stay on their switches through the
+* write. The ties are static 1 mohm and 1 tohm resistors, because ngspice's .if stops on the kit's parameters.
+rdvcwl0 cwl0 dvcwl0 {1m + (1 - assist) * 1t}
+rdvcwl1 cwl1 dvcwl1 {1m + (1 - assist) * 1t}
+rdvoff0 dvcwl0 0 {1m + assist * 1t}
+rdvoff1 dvcwl1 0 {1m + assist * 1t}
 * next stage of each read bitline
 xtsb0 rbl0 0 0 dl vdd 0 inibit_tsb
 xtsb1 rbl1 0 0 dl vdd 0 inibit_tsb

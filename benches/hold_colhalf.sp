@@ -1,5 +1,6 @@
 inibit column-half-select hold: real write into a column of worst data, then the butterfly on the sagged rail
 .param wval=0
+.param assist=1
 
 .include column.inc
 

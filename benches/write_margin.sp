@@ -1,5 +1,6 @@
 inibit write margin: transient write trip of one full column, bisected on the low write bitline
 .param wval=0
+.param assist=1
 
 .include column.inc
 

@@ -1,9 +1,10 @@
 .subckt inibit_bitcell X XB Q QB CWL RWL RWLB RBL VDDM1 VDDM2 VDDA VSS
 
 * CORE
-* hvt pull-ups: the weakest pMOS, so the series write path wins, and 200x less leakage than svt at ff 70 C
-xpul Q QB VDDM1 VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpur QB Q VDDM2 VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hvt pull-ups: the weakest pMOS, so the series write path wins, and 200x less leakage than svt at ff 70 C.
+* L = 0.25 um weakens them for the write at fs (slow nMOS, fast pMOS) and lowers their mismatch.
+xpul Q QB VDDM1 VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpur QB Q VDDM2 VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdl Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdr QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -11,8 +11,9 @@ xa1n sw1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * power switch: pMOS holds the rail at VDDA, nMOS sets a floor at VDDA - Vtn once the pMOS is off
 xs1p VDDM1 sw1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1n VDDA sw1 VDDM1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak keeper: bounds the sag while the switch is off and restores the rail once the cell flips
-xk1 VDDM1 VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak keeper: bounds the sag while the switch is off and restores the rail once the cell flips.
+* L = 4 um lets a long fight pull the rail further; a longer keeper no longer deepens the sag.
+xk1 VDDM1 VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VDDM2 SIDE (writing 1, WBL high)
 xn2pa nb2 CWL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,5 +24,5 @@ xa2p sw2 nb2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xa2n sw2 nb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2p VDDM2 sw2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2n VDDA sw2 VDDM2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xk2 VDDM2 VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk2 VDDM2 VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends inibit_dvdd

@@ -75,7 +75,7 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make margins CORNER=sf` | write trip of the selected cell, hold butterflies of column-half-selected cells on the sagged rail, row-half-selected and unselected cells |
+| `make margins CORNER=sf` | hold butterflies of column-half-selected cells on the sagged rail, row-half-selected and unselected cells; write trip of the selected cell at 1.1 V and 0.9 V, with the assist and with its switches held on |
 | `make mc CORNER=fs` | the same over 200 fixed-seed mismatch samples, table written to runs/ |
 | `make tile`, `make model`, `make logic` | not built yet; they exit with an error |
 
