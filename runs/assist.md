@@ -22,7 +22,7 @@ Each corner at its own temperature, and fs also at 0 C, schematic netlists, no m
 | fs | 0 | 275.0 / 253.5 | 202.0 / 197.7 | 113.3 | 96.7 / 84.4 | 89.6 / 79.1 | 69.0 |
 
 - At fs the assist is worth 1.28 times at 0 C and 1.40 times at 70 C at 1.1 V (worse side), and 1.07 and 1.33 times at 0.9 V. On the first cut it was worth 1.6 to 1.7 times, because the first cut leaned on it more. The figures without the assist rose from 122 and 120 mV to 198 and 202 mV.
-- At tt, ss and sf at 0.9 V, and at ss at 1.1 V, the margin is the same with and without the assist, so the write there is not set by the pull-up's rail.
+- At tt and sf at 0.9 V, and at ss at 1.1 V, the worse side moves by 2.2 mV at most with and without the assist, so the write there is not set by the rail of the pull-up.
 - At ss, 0.9 V, 0 C no level writes 0, with or without the assist, so the bench gives no margin. The specification holds ss at 1.1 V only, and the first cut was not run at this point, so whether the longer pull-ups cause it is not known. The stretch checkerboard at ss, 1.0 V, 0 C already fails writes of 1.
 - With the assist held on, the sag printed is what the X charge sharing draws through the closed switch.
 
@@ -51,6 +51,8 @@ Two slips in the generator were tried on a scratch copy (not committed), fs, 1.1
 | both switch pMOS gates tied to VSS, so the switches stay on | 197.7 | 46.1 |
 
 Neither pulls the write margin under 120 mV, because the cell now writes at fs with 198 mV without any assist. Both push sag_mv out of the 100 to 250 mV band, from 113 to about 47 mV. A fault on the assist must therefore be judged on the sag (a project row on write_margin.sag_mv), not on the write row. Dropping the wrong rail gives exactly the margin of no assist, so the pull-up that is off during the fight does not matter to the trip.
+
+The existing fault tests/faults/dvdd_switch_to_ground.patch was brought onto the new keeper lines and still fails its row: on a scratch copy with the patch, hold_colhalf at fs without mismatch gave a sag of 1097.2 mV and hnm_mv = -403.9 (`signoff sim signoff/inibit.toml hold_colhalf --corner fs --samples 0 -j 1`).
 
 ## Sizing runs
 
