@@ -11,8 +11,8 @@ xa1n sw1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * power switch: pMOS holds the rail at VDDA, nMOS sets a floor at VDDA - Vtn once the pMOS is off
 xs1p VDDM1 sw1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1n VDDA sw1 VDDM1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* weak keeper: bounds the sag while the switch is off and restores the rail once the cell flips
-* L of 4.0 so it gives way to the write at fs, where the pMOS is fast
+* weak keeper: bounds the sag while the switch is off and restores the rail once the cell flips.
+* L = 4 um lets a long fight pull the rail further; a longer keeper no longer deepens the sag.
 xk1 VDDM1 VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VDDM2 SIDE (writing 1, WBL high)

@@ -3,7 +3,8 @@
 .subckt inibit_pair WBL WBLB WWL CWL0 CWL1 RWL RWLB RBL0 RBL1 VDDM1_0 VDDM2_0 VDDM1_1 VDDM2_1 VDDA VSS
 
 * ROW WRITE ACCESS
-* wider than the column access so the series pair loses less to it, at W 1.0 for a write at fs
+* wider than the column access so the series pair loses less to it. W = 1 um raises the write margin at fs
+* and narrows its mismatch spread; X gains only this drain, and hold_colhalf covers the charge it shares.
 xwal WBL WWL X VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwar WBLB WWL XB VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -75,7 +75,7 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make margins CORNER=sf` | write trip of the selected cell, hold butterflies of column-half-selected cells on the sagged rail, row-half-selected and unselected cells |
+| `make margins CORNER=sf` | hold butterflies of column-half-selected cells on the sagged rail, row-half-selected and unselected cells; write trip of the selected cell at 1.1 V and 0.9 V, with the assist and with its switches held on |
 | `make mc CORNER=fs` | the same over 200 fixed-seed mismatch samples, table written to runs/ |
 | `make tile` | redraws the pair, the generator and the 2 x 4 tile, then runs `signoff run signoff/tile.toml` (DRC, LVS, extraction, the tile write bench at tt, ss and ff, the planted layout fault) |
 | `make tile-gds`, `make tile-png` | the GDS alone, or the GDS and doc/tile.png |
