@@ -11,9 +11,12 @@ vbvddm1 bvddm1 0 {vdd}
 vbvddm2 bvddm2 0 {vdd}
 rbrbl brbl 0 1g
 * forcing taps: 1 mohm forces a node, 1 tohm leaves it free
-vforceq forceq 0 0
+* The butterflies are slow ramps rather than DC sweeps (runs/simulator_settings.md): a DC sweep solved the
+* whole column at each point with some 170 Newton steps. 10 ms keeps the lag of the subthreshold nodes
+* under 1 mV against DC sweeps in 10 mV steps.
+vforceq forceq 0 pwl(0 0 10m {vdd})
 rforceq forceq bq 1t
-vforceqb forceqb 0 0
+vforceqb forceqb 0 pwl(0 0 10m {vdd})
 rforceqb forceqb bqb 1t
 
 .option method=gear
@@ -70,14 +73,9 @@ let write_errors = $missedcount
 print flips write_errors
 
 * BUTTERFLIES
-* Each sweep point solves the whole column, so the sweeps take 20 mV steps: against 10 mV they halved the
-* run and gave margins 0.1 to 2.5 mV lower (runs/simulator_settings.md).
 * one with VDDM1 at the low point of the write of 0, one with VDDM2 at that of the write of 1;
 * upsets in the writes go to disturbed.txt, and any upset lowers the sample by vdd
 echo "$flipcount $missedcount" > disturbed.txt
-* Each sweep point solves the whole column again, so device bypass is turned on for the sweeps: the
-* column does not move, and the sweeps took half the time with the same margins (runs/simulator_settings.md).
-option bypass=1
 foreach side 1 2
   alter vbvddm1 dc = $vs
   alter vbvddm2 dc = $vs
@@ -90,11 +88,15 @@ foreach side 1 2
   end
   alter rforceq = 1m
   alter rforceqb = 1t
-  dc vforceq 0 $vs 20m
+  tran 10u 10m 0 50u
+  let forced = v(forceq)
+  setscale forced
   wrdata butterfly_q$side v(bqb)
   alter rforceq = 1t
   alter rforceqb = 1m
-  dc vforceqb 0 $vs 20m
+  tran 10u 10m 0 50u
+  let forced = v(forceqb)
+  setscale forced
   wrdata butterfly_qb$side v(bq)
 end
 let sag_mv = max($sag0, $sag1)

@@ -12,7 +12,7 @@ from wrdata import WrdataError, read_table
 DESCRIPTION = """\
 Static noise margin of a latch from its butterfly, by Seevinck's nested square.
 
-Each file holds two columns from a DC sweep of one cell, as wrdata writes them
+Each file holds two columns from a sweep of one cell, as wrdata writes them
 (a header line is optional, values in volts). --q-sweep holds V(Q) forced by the
 testbench and V(QB); --qb-sweep holds V(QB) forced and V(Q). Rows may come in any
 order and at any spacing. The curves are interpolated linearly.

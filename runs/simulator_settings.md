@@ -46,27 +46,40 @@ start state.
 
 Both access times agree within 2%, and no sampled state changed side.
 
-## Butterfly sweeps of hold_colhalf
+## Butterflies of hold_colhalf
 
-`rusage` after each analysis of one hold_colhalf run at fs showed the two write transients at 1.6 s each
-and each of the four butterfly sweeps at 4.4 s, because every sweep point solves the whole column. The
-sweeps now take 20 mV steps instead of 10 mV. Six fixed-seed mismatch samples at fs with both steps
-(`signoff sim SCRATCH hold_base hold_fast --corner fs --samples 6 -j 2`):
+`rusage` after each analysis of one hold_colhalf run showed the two write transients at 1.6 to 2 s each
+and most of the run in the four butterfly DC sweeps, because every sweep point solves the whole column:
+about 40 Newton steps a point on the first cut's sizes and about 170 on the final ones, which took a
+sample to 28 to 35 s of CPU time in CI beside other runs. Two steps were tried and then replaced:
 
-| sample | 10 mV steps | 20 mV steps |
+- 20 mV sweep steps instead of 10 mV halved the sweeps and read 0.1 to 2.5 mV lower on six first-cut
+  samples at fs (`signoff sim SCRATCH hold_base hold_fast --corner fs --samples 6 -j 2`).
+- Device bypass for the sweeps (`option bypass=1`) gave the same margins and about 10% less time.
+
+The butterflies are now slow transient ramps of the forcing source, 0 to VDD in 10 ms with a 50 us step
+limit, written with the forced voltage as the scale. A faster ramp reads high, because the free node is
+driven by subthreshold currents near the trip point. Nominal runs at sf on the final sizes
+(`signoff sim SCRATCH BENCH --corner sf --samples 0`):
+
+| method | hnm_mv at sf | hnm_mv at fs |
 |---|---|---|
-| 1 | 282.06 mV | 281.76 mV |
-| 2 | 284.44 mV | 283.65 mV |
-| 3 | 284.99 mV | 283.56 mV |
-| 4 | 296.40 mV | 296.26 mV |
-| 5 | 345.73 mV | 343.25 mV |
-| 6 | 259.74 mV | 259.51 mV |
+| DC sweep, 10 mV steps | 234.17 mV | 290.82 mV |
+| DC sweep, 20 mV steps | 231.27 mV | 287.16 mV |
+| ramp over 100 us | 244.39 mV | 289.19 mV |
+| ramp over 1 ms | 236.75 mV | |
+| ramp over 10 ms (kept) | 235.15 mV | 290.99 mV |
 
-The coarser sweep reads 0.1 to 2.5 mV lower on every sample, and the sag and upset counts are unchanged.
+Six fixed-seed mismatch samples at each skew corner on the final sizes, DC sweeps in 10 mV steps
+against the 10 ms ramp (`signoff sim SCRATCH hold_t2 hold_fast --corner C --samples 6 -j 4`), hnm_mv in mV:
 
-Device bypass (`option bypass=1`, set in the control block after the writes, so only the sweeps use it)
-gave the same margins (347.23 mV at fs, both ways, `signoff sim SCRATCH hold_t2 hold_fast --corner fs
---samples 0`, each run twice on the extracted pair of commit ab3690d) and about 10% less CPU time:
-17.2 and 18.0 s against 18.4 and 20.9 s user time for the whole `signoff sim`, measured beside a CI
-run, so the figures are rough. With the drawn pair the sweeps still take some 40 Newton steps a point
-and most of a sample's time; powering the column down for the sweeps made that worse.
+| corner | method | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| sf | DC, 10 mV | 231.43 | 236.41 | 233.32 | 241.80 | 215.33 | 269.35 |
+| sf | ramp, 10 ms | 231.66 | 237.20 | 234.45 | 242.83 | 216.27 | 269.20 |
+| fs | DC, 10 mV | 252.31 | 250.24 | 256.98 | 254.30 | 309.39 | 239.29 |
+| fs | ramp, 10 ms | 252.59 | 250.84 | 256.83 | 254.36 | 310.35 | 239.50 |
+
+The ramp reads -0.15 to +1.13 mV from the DC sweep in 10 mV steps, and a nominal run took 12.5 to
+13.2 s of CPU time for the whole `signoff sim` against 28 to 38 s with DC sweeps, measured beside other
+runs.
