@@ -4,7 +4,39 @@ The write margin is the highest level of the low write bitline at which the sele
 
 Sizes: hvt pull-ups at L = 0.25 um, row write access (WAL, WAR) at W = 1 um, generator keepers at L = 4 um, everything else as in the first cut.
 
-## Margin at each corner
+## Margin at each corner, extracted core
+
+Each corner at its own temperature, and both skews at 0 and 70 C, with the drawn pair and generator
+extracted (commit 287830f, `make build` then, for each corner):
+
+    signoff sim signoff/inibit.toml write_margin --corner CORNER --samples 0 --at assist=1,0 --at vdd=1.1,0.9 --at temp=TEMPS -j 2
+
+Margins in mV (writing 0 / writing 1), sag at full swing in mV, worst corner at 1.1 V first. "no trip"
+means that no level of the low write bitline, 0 V included, wrote the cell before the bench's sample 7 ns
+after the window closed.
+
+| corner | temp (C) | 1.1 V, assist | 1.1 V, held on | sag at 1.1 V | 0.9 V, assist | 0.9 V, held on | sag at 0.9 V |
+|---|---|---|---|---|---|---|---|
+| ss | 0 | 230 / 208 | 223 / 204 | 191 | no trip | no trip | - |
+| sf | 0 | 284 / 232 | 275 / 228 | 178 | no trip | no trip | - |
+| fs | 0 | 275 / 251 | 211 / 208 | 183 | 70 / 60 | 69 / 58 | 100 |
+| fs | 70 | 320 / 299 | 213 / 211 | 198 | 144 / 123 | 104 / 98 | 154 |
+| tt | 27 | 365 / 339 | 344 / 331 | 203 | 77 / 88 | 84 / 90 | 137 |
+| sf | 70 | 471 / 406 | 447 / 404 | 221 | 86 / 121 | 91 / 125 | 143 |
+| ff | 70 | 462 / 419 | 359 / 357 | 209 | 276 / 253 | 253 / 244 | 181 |
+
+- At fs, the corner that limits the write, the assist is worth 1.21 times at 0 C and 1.42 times at 70 C
+  at 1.1 V (worse side). At the other corners it moves the worse side by 0.5 to 2% at 1.1 V, and by
+  17% at ff.
+- At 0.9 V and 0 C no level writes at ss or sf, with or without the assist: the written cell has not
+  settled 7 ns after the window. The specification asks for 0.9 V only at tt, 27 C (the stretch row,
+  77 mV here), and holds ss and sf at 1.1 V.
+- The sag is inside the plan's band of 100 to 250 mV at every corner at 1.1 V. It is mostly the X charge
+  of the column's 15 half-selected cells, which the drawn pair made larger than the schematic's estimate.
+
+## Margin at each corner, schematic with estimated wire loads
+
+The runs that chose the sizes, before the core was drawn:
 
 Each corner at its own temperature, and fs also at 0 C, schematic netlists, no mismatch. Margins in mV (writing 0 / writing 1), sag at full swing in mV.
 
@@ -52,7 +84,7 @@ Two slips in the generator were tried on a scratch copy (not committed), fs, 1.1
 
 Neither pulls the write margin under 120 mV, because the cell now writes at fs with 198 mV without any assist. Both push sag_mv out of the 100 to 250 mV band, from 113 to about 47 mV. A fault on the assist must therefore be judged on the sag (a project row on write_margin.sag_mv), not on the write row. Dropping the wrong rail gives exactly the margin of no assist, so the pull-up that is off during the fight does not matter to the trip.
 
-The existing fault tests/faults/dvdd_switch_to_ground.patch was brought onto the new keeper lines and still fails its row: on a scratch copy with the patch, hold_colhalf at fs without mismatch gave a sag of 1097.2 mV and hnm_mv = -403.9 (`signoff sim signoff/inibit.toml hold_colhalf --corner fs --samples 0 -j 1`).
+The planted fault of signoff/inibit.toml is the first of these slips, drawn in the schematic and the layout script alike, and aimed at the rail_sag row.
 
 ## Sizing runs
 
