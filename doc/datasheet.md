@@ -5,6 +5,40 @@ design rules, no SRAM special devices). A word is written or read on the rising
 edge of CLK. The columns are interleaved four ways, so the bits of one word sit
 in columns 4b + w, and no half-selected cell is disturbed by a write.
 
+The cell is a single-ended 10T cell. Its core is a cross-coupled pair whose
+pull-ups take their supply from two virtual rails of the column (VDDM1 on the Q
+side, VDDM2 on the QB side). A write goes through a series pair: the row write
+access device (WAL, WAR), shared by the two cells of a pair and gated by WWL,
+and the column access device of each cell (AXL, AXR), gated by CWL. A read goes
+through an inverter and a transmission gate onto the column's read bitline. The
+differential-VDD generator of each column lowers only the rail of the pull-up
+that a write must overcome.
+
+## Block diagram
+
+```
+ CLK ---+------------------------------+
+        |                              |
+ +------v-------+ AQ DQ RD WR    +-----v-------+ RDEN, WREN
+ | inibit_ctrl  |--------------->| wingate     |-------------------+
+ | hand latches |<---------------| hand-drawn  | from CLK rise     |
+ +------+-------+ RDEN WREN back +-------------+                   |
+        | AQ                                                       |
+ +------v------+ RWL RWLB WWL +--------------------------------+    |
+ | predec x3   |------------->| 16 x 8 inibit_pair             |    |
+ | rowdrv x16  |              | VDDM1, VDDM2 and RBL a column  |    |
+ +-------------+              | WBL, WBLB a pair; 16 dvdd      |    |
+                              +---+--------------+---------+---+    |
+                  CWL, VDDM1/2    |   WBL/WBLB   |         | RBL    |
+                   +--------------v-+ +----------v--+ +----v-----+  |
+                   | cwldrv x16     | | wdrv x8     | | tsb x16  |<-+
+                   +----------------+ +-------------+ +----+-----+
+                                                           | DL x4
+                                                      +----v-----+
+                                                      | dout x4  |--> Q[3:0]
+                                                      +----------+
+```
+
 ## Pins
 
 | pin | direction | function |
@@ -22,11 +56,11 @@ in columns 4b + w, and no half-selected cell is disturbed by a write.
 
 ## Operation
 
-While CLK is low, latches in the controller take CEN, WEN, A and D, and the
-row and column addresses are predecoded. The latches open only after both
-windows have closed, so a new address cannot reach a driver while the previous
-access is still open. At CLK rise the latches close and the window gate opens
-the read window (RDEN) or the write window (WREN) for the high phase.
+While CLK is low, the input latches take CEN, WEN, A and D, and the row and
+column addresses are predecoded. The latches open only after both windows have
+closed, so a new address cannot reach a driver while the previous access is
+still open. At CLK rise the latches close and the window gate opens the read
+window (RDEN) or the write window (WREN) for the high phase.
 
 - Read: the selected row's RWL and RWLB open the transmission gates of its 16
   cells, each of which drives its own read bitline to the rail. The tristate
@@ -38,12 +72,16 @@ the read window (RDEN) or the write window (WREN) for the high phase.
   of each written column lowers the supply of the pull-up that the write must
   overcome.
 
+The input latches and their enable are hand-written standard-Vt cells. The
+kit's latches, whose pull-ups are high-Vt devices, missed the low phase at
+1.0 V (doc/failures.md).
+
 Timing rules:
 
 | rule | value | source |
 |---|---|---|
 | clock period, low and high phase | 40 ns, 20 ns each | specification |
-| input setup to CLK rise (A, D, CEN, WEN) | 10 ns | setup_hold bench, inputs valid only from 10 ns before to 2 ns after the rise |
+| input setup to CLK rise (A, D, CEN, WEN) | 10 ns | setup_hold bench at every corner, inputs valid only from 10 ns before to 2 ns after the rise and inverted outside |
 | input hold after CLK rise | 2 ns | the same bench |
 | CEN after RSTN release | high through the first CLK rise after release | controller design |
 
@@ -56,64 +94,89 @@ Timing rules:
             |<t_acc>|
 ```
 
+The input path leaves room in the low phase. At ss, 0 C the last latch or
+predecoder output settles 6.0 ns after CLK fall at 1.1 V, which leaves 13.8 ns
+of the 20 ns low phase, and 12.5 ns after it at 1.0 V (short checkerboard
+deck, `signoff sim` at ss). The 10 ns setup is the time the setup_hold bench
+holds. Shorter setups still wrote and read correctly in that bench, but the
+windows then open later after CLK rise (1.47 ns at 10 ns setup, 3.84 ns at
+0.5 ns, ss, 1.1 V, 0 C), which adds to the read access time, so they are not
+given as setup times.
+
+## Skew corners
+
+In the kit's model files fs is the slow-nMOS, fast-pMOS corner and sf the
+fast-nMOS, slow-pMOS one (nfet_01v8 drive -25% and pfet_01v8 +34% against tt
+at fs). A write against the pull-up is hardest at fs, and the hold of a
+half-selected cell on a weak pull-up at sf. Every skew row runs at both.
+
 ## Figures
 
-All figures are from the schematic netlists with estimated wire loads, in the
-`signoff run` of CI on 2026-12-24 (the run that the README's table names).
+FIGURES
 
-| figure | value | condition | limit |
-|---|---|---|---|
-| read access, CLK rise to Q | 8.54 ns (read of 1; read of 0 faster) | ss, 1.1 V, 0 C, far word (15, 3) | at most 10 ns |
-| write margin, low write bitline level | 305 mV at 0 C, 389 mV at 70 C | sf, 1.1 V | at least 120 mV |
-| rail sag of a write | 101 mV at 0 C, 103 mV at 70 C | sf, 1.1 V | none (100 to 250 mV aimed) |
-| column-half-selected hold margin | 231 mV as mean - 3 sigma over 50 samples (mean 303 mV, sigma 24 mV) | fs, 1.1 V, 70 C | at least 100 mV |
-| critical row and column | 0 wrong reads, 0 flips | every corner, setup 10 ns, hold 2 ns | 0 |
-| checkerboard and inverse | 0 errors | tt, 1.2 V, 27 C | 0 |
-| standby leakage of VDDA | 0.97 nA a bit (worst pattern: all 1) | ff, 1.3 V, 70 C | at most 2 nA |
-| standby current, VDD and VDDA | 1.58 uA | ff, 1.3 V, 70 C | none |
-| power, random reads and writes | 17.7 uW | tt, 1.2 V, 27 C, 25 MHz | at most 70 uW |
-| checkerboard at 1.0 V (stretch) | 144 to 176 errors a segment, unmet | ss, 1.0 V, 0 C | 0 |
-| write margin at 0.9 V (stretch) | 181 mV | tt, 0.9 V, 27 C | at least 60 mV |
+## Write margin and the assist
 
-The 1.0 V figure above predates the hand-written input latches. The kit
-latches, whose pull-ups are high-Vt devices, let rising inputs reach the
-predecoders up to 9 ns after CLK rise at that corner (doc/failures.md). Runs
-of `signoff sim` at ss and 0 C with the hand-written latches give:
+The write margin is the highest level of the low write bitline at which the
+selected cell still writes inside the real window, the worse of writing 0 and
+writing 1. The table gives it with the assist and with the generator's switches
+held on (the bench's `assist = 0`, which ties the generators' CWL inputs to
+ground), on the extracted core without mismatch, worst corner first (runs of
+`signoff sim ... write_margin --at assist=1,0 --at vdd=1.1,0.9`, runs/assist.md).
+Figures are writing 0 / writing 1 in mV, and the rail sag of a write at full
+swing in mV.
 
-| figure | 1.1 V | 1.0 V |
-|---|---|---|
-| CLK fall to the last latch or predecoder output, checkerboard writes | 6.0 ns | 12.5 ns |
-| setup_hold bench, setup 10 ns and hold 2 ns | 0 errors | 0 errors |
-| shortest setup tried that setup_hold passes (hold 2 ns) | 0.5 ns | 4 ns (3 ns fails) |
-| checkerboard, all four segments | not run | 0 errors |
+| corner | temp (C) | 1.1 V, assist | 1.1 V, held on | sag at 1.1 V | 0.9 V, assist | 0.9 V, held on | sag at 0.9 V |
+|---|---|---|---|---|---|---|---|
+| ss | 0 | 230 / 208 | 223 / 204 | 191 | no trip | no trip | - |
+| sf | 0 | 284 / 232 | 275 / 228 | 178 | no trip | no trip | - |
+| fs | 0 | 275 / 251 | 211 / 208 | 183 | 70 / 60 | 69 / 58 | 100 |
+| fs | 70 | 320 / 299 | 213 / 211 | 198 | 144 / 123 | 104 / 98 | 154 |
+| tt | 27 | 365 / 339 | 344 / 331 | 203 | 77 / 88 | 84 / 90 | 137 |
+| sf | 70 | 471 / 406 | 447 / 404 | 221 | 86 / 121 | 91 / 125 | 143 |
+| ff | 70 | 462 / 419 | 359 / 357 | 209 | 276 / 253 | 253 / 244 | 181 |
 
-Both setup figures are counted at the PWL sources, ahead of the testbench's
-kit buffers. At 1.0 V those buffers delay CLK rise by 2.9 ns, a rising data
-edge by 1.0 ns and a falling one by 3.3 ns, so the setup seen at the macro's
-pins differs from the figure by up to 2 ns.
+At fs the assist is worth 1.21 times at 0 C and 1.42 times at 70 C. Elsewhere
+the cell writes on its series pair alone, and the assist moves the worse side
+by 0.5 to 2% (17% at ff). At 0.9 V and 0 C the ss and sf cells do not settle
+within 7 ns of the window's end, with or without the assist. 0.9 V lies outside
+the supply range, and the specification's 0.9 V row is at tt, 27 C.
 
-The hand-written latches use standard-Vt pMOS, which leak more than the kit's
-high-Vt ones. The standby bench at ff, 1.3 V, 70 C (`signoff sim`, after the
-change) gives 1.73 uA from VDD and VDDA together, against 1.58 uA in the table,
-while VDDA stays at 0.97 nA a bit.
-
-No block is drawn yet, so no figure is extracted and the cell area is not
-known until the tile is drawn.
+The sag stays inside the 100 to 250 mV aimed at every corner at 1.1 V, and
+reached 255 mV at ff, 1.3 V, 70 C in the crossings run (runs/crossings.md).
+After the window the dropped rail returns through its switch, so the held cells
+of the column recover within the cycle rather than within 2 ns: at sf, 0 C a
+held 1 read 0.74 V 7 ns after the window and no cell flipped in any run.
 
 ## Mismatch
 
-`make mc CORNER=fs` ran 200 fixed-seed mismatch samples of the margin benches at
-fs, 1.1 V, 70 C (runs/mc_fs.md and runs/mc_fs.log, 2026-12-24, schematic):
+MISMATCH
 
-| figure | samples | spread |
+## Layout and area
+
+The core is drawn by layout/inibit_layout.py (gdstk) and checked by
+`signoff run signoff/tile.toml`: DRC in Magic and KLayout, LVS in netgen, and
+capacitance extraction of the pair, the generator and the 2 by 4 tile. Every
+bench simulates the extracted pair and generator.
+
+![The 2 by 4 tile with its four generators](tile.png)
+
+| cell | box (um) | area (um2) | per bit (um2) |
+|---|---|---|---|
+| inibit_pair (two cells and the shared write access) | 12.79 x 5.485 | 70.15 | 35.1 |
+| inibit_dvdd (one column's generator) | 6.395 x 14.245 | 91.10 | |
+| inibit_tile (two rows of two pairs, four generators) | 26.93 x 26.315 | 708.66 | 88.6 |
+
+The boxes are those of the drawn cells (`make tile`, the `CELL.area_um2`
+figures of signoff/tile.toml). The tile carries four generators for only two
+rows, so its area per bit overstates the array's.
+
+The rest of the macro is not drawn. The estimate below takes the array from
+the drawn pair and generator and sizes the periphery from its device count at
+the pair's density, so it is marked as estimated.
+
+| part | how | area (um2) |
 |---|---|---|
-| column-half-selected hold margin | 200 | 241 to 394 mV, mean - 3 sigma 221 mV, no upset |
-| write margin, low write bitline level | 200 | 101 to 271 mV, sigma 28 mV |
-| rail sag of a write | 200 | 82 to 139 mV |
-| hold margin, unselected cell | 200 | 319 to 455 mV |
-| hold margin, row-half-selected cell | 200 | 332 to 461 mV |
-
-The specification holds the write margin at sf without mismatch. With mismatch
-at fs the lowest of 200 samples (101 mV) lies under that row's 120 mV, so the
-write margin has less room than its corner figure suggests; sf with mismatch
-was not run.
+| array, 16 rows of 8 pairs | 8 x 12.79 um by 16 x 5.485 um, drawn pair | 8,980 |
+| generators, 16 | 16 x 6.395 um by 14.245 um, drawn generator | 1,458 |
+| periphery (estimated) | 988 hand-drawn devices at the generator's 5.1 um2 a device, three kit cells, and 30% for wiring | 6,500 |
+| macro (estimated) | | about 17,000 (66 um2 a bit) |

@@ -38,3 +38,10 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Seen in: the first whole-macro runs. The operating point with 512 `.ic` nodes took 3 to 5 minutes, and a first `signoff run` at eight parallel runs lost six of them to the kernel's out-of-memory killer.
 - Cause: every SKY130 device instance carries its own model, so one run of the 4,500-device macro holds about 3.3 GB; eight need 26 GB on a 24 GB machine. The operating point itself converged slowly with the storage nodes forced.
 - Fix: the decks start with `uic` from the stated cell states and rails at VDDA, and the checker compares every cell with its `.ic` at 5 ns. `make test` runs six simulations at a time. The decks use the KLU solver and a 1 ns TMAX, which brought a 40 ns cycle from about 100 s to 10 to 15 s.
+
+## CI over its CPU budget
+
+- Seen in: the first cut's CI runs, 222 to 286 CPU-minutes on 8 cores, about 115 minutes on a 2-core machine against CI's limit of 120, before the tile, the model, the logic and the flow.
+- Cause: the lock's whole-macro rows cost about 990 cycles of a 4,800-device netlist with 23,500 equations, and each cycle costs 8 to 10 s of one core in device evaluation at the switching edges, whatever the step limit. The critical bench also toggled every input three times a cycle for its setup and hold test (15 s a cycle), and hold_colhalf swept its butterflies as DC sweeps that solved the whole column at every point.
+- Fix: the setup and hold test is a short bench of its own (setup_hold), so critical runs at the checkerboard's cost. The pattern decks use the trapezoidal method and a 2 ns step limit (24% less analysis time, the same states at ss, runs/simulator_settings.md). hold_colhalf sweeps its butterflies as 10 ms ramps, 13 s a sample instead of 28 to 35 s. make test prints each bench's CPU time, sampled from /proc during the run, and JOBS follows the cores and the available memory.
+- Left: CI_BUDGET_LEFT

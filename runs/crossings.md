@@ -14,10 +14,10 @@ benches were not run at the crossings, for lack of time.
 
 | crossing | process, supply, temperature | write margin (mV, worse of 0 and 1) | rail sag (mV) | column-half hold (mV) | unselected and row-half hold (mV) | flips, failed writes |
 |---|---|---|---|---|---|---|
-| ss_cold | ss, 1.1 V, 0 C | 208.4 | 191.3 | 337.5 | 478.9 | 0, 0 |
-| ff_hot_low | ff, 1.1 V, 70 C | 418.9 | 209.4 | 314.6 | 467.5 | 0, 0 |
-| ff_hot_high | ff, 1.3 V, 70 C | 538.3 | 254.5 | 373.7 | 542.6 | 0, 0 |
-| fs_cold | fs, 1.1 V, 0 C | 251.4 | 183.1 | 317.5 | 444.1 | 0, 0 |
+| ss_cold | ss, 1.1 V, 0 C | 208.4 | 191.3 | 337.5 | 469.1 | 0, 0 |
+| ff_hot_low | ff, 1.1 V, 70 C | 418.9 | 209.4 | 314.6 | 435.3 | 0, 0 |
+| ff_hot_high | ff, 1.3 V, 70 C | 538.3 | 254.5 | 373.7 | 514.1 | 0, 0 |
+| fs_cold | fs, 1.1 V, 0 C | 251.4 | 183.1 | 317.5 | 490.7 | 0, 0 |
 | fs_hot | fs, 1.1 V, 70 C | 298.6 | 197.9 | 287.2 | 475.4 | 0, 0 |
 | sf_cold | sf, 1.1 V, 0 C | 232.0 | 177.6 | 243.3 | 343.3 | 0, 0 |
 | sf_hot | sf, 1.1 V, 70 C | 406.1 | 221.1 | 231.3 | 353.8 | 0, 0 |
