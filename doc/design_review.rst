@@ -133,7 +133,7 @@ R5 to R9 changed the plan.
    * - R4
      - CI took 55 to 60 minutes and 222 to 286 CPU-minutes on 8 cores, about 115 minutes on a 2-core machine before the tile, the model, the logic and the flow.
      - serious
-     - R4_FIX
+     - The setup and hold test moved to its own short bench, the pattern decks use the trapezoidal method with a 2 ns step limit (validated at ss against gear, runs/simulator_settings.md), and hold_colhalf takes its butterflies from slow ramps instead of DC sweeps. CI on commit bf4c9cc: 2039 s and 176 CPU-minutes on 8 cores.
      - the CPU table printed by ``make test``; runs/simulator_settings.md
    * - R5
      - Once the pair and generator are drawn, faults patched into their schematics no longer reach a simulation.

@@ -112,7 +112,28 @@ half-selected cell on a weak pull-up at sf. Every skew row runs at both.
 
 ## Figures
 
-FIGURES
+From the `signoff run` of CI on commit bf4c9cc (2026-12-24), the run the
+README's table names. The pair and generator are extracted, the periphery is
+schematic with estimated wire loads.
+
+| figure | value | condition | limit |
+|---|---|---|---|
+| read access, CLK rise to Q | 8.84 ns (read of 0; read of 1 8.67 ns) | ss, 1.1 V, 0 C, far word (15, 3) | at most 10 ns |
+| write margin, low write bitline level | 251 mV at 0 C, 299 mV at 70 C | fs (slow nMOS, fast pMOS), 1.1 V | at least 120 mV |
+| write margin | 232 mV at 0 C, 406 mV at 70 C | sf (fast nMOS, slow pMOS), 1.1 V | at least 120 mV |
+| rail sag of a write | 178 to 221 mV | sf and fs, 1.1 V, 0 and 70 C | 100 to 250 mV (project row) |
+| column-half-selected hold margin, mean - 3 sigma over 50 samples | 143 mV at sf, 204 mV at fs | 1.1 V, 70 C | at least 100 mV |
+| critical row and column | 0 wrong reads, 0 flips | every corner | 0 |
+| setup 10 ns, hold 2 ns | 0 errors | every corner, and ss at 1.0 V, 0 C | 0 |
+| checkerboard and inverse | 0 errors | tt, 1.2 V, 27 C | 0 |
+| standby leakage of VDDA | 0.82 nA a bit | ff, 1.3 V, 70 C | at most 2 nA |
+| power, random reads and writes | 24.0 uW | tt, 1.2 V, 27 C, 25 MHz | at most 70 uW |
+| checkerboard at 1.0 V (stretch) | 0, 32, 0 and 28 errors in the four segments, unmet | ss, 1.0 V, 0 C | 0 |
+| write margin at 0.9 V (stretch) | 77 mV | tt, 0.9 V, 27 C | at least 60 mV |
+
+The 1.0 V checkerboard now fails only in its read segments, where reads of 1
+come too late for the sample. Its write segments pass since the hand-written
+input latches.
 
 ## Write margin and the assist
 
@@ -149,7 +170,14 @@ held 1 read 0.74 V 7 ns after the window and no cell flipped in any run.
 
 ## Mismatch
 
-MISMATCH
+- Column-half hold, 50 fixed-seed samples in CI: at sf (fast nMOS, slow pMOS)
+  mean 217 mV and sigma 25 mV, mean - 3 sigma 143 mV; at fs mean 278 mV,
+  mean - 3 sigma 204 mV. No sample flipped.
+- Write margin at fs, 1.1 V: 50 samples at 0 and 70 C on the extracted core by
+  `make mc CORNER=fs SAMPLES=50` (runs/mc_fs.md), and 150 samples at 0 C on the
+  schematic before the core was drawn (runs/mc_write_fs.md: mean 243.6 mV,
+  sigma 36.6 mV, mean - 3 sigma 133.8 mV, lowest 146.1 mV).
+- The 200 samples at fs and 100 at sf that were planned were not run.
 
 ## Layout and area
 

@@ -44,4 +44,10 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Seen in: the first cut's CI runs, 222 to 286 CPU-minutes on 8 cores, about 115 minutes on a 2-core machine against CI's limit of 120, before the tile, the model, the logic and the flow.
 - Cause: the lock's whole-macro rows cost about 990 cycles of a 4,800-device netlist with 23,500 equations, and each cycle costs 8 to 10 s of one core in device evaluation at the switching edges, whatever the step limit. The critical bench also toggled every input three times a cycle for its setup and hold test (15 s a cycle), and hold_colhalf swept its butterflies as DC sweeps that solved the whole column at every point.
 - Fix: the setup and hold test is a short bench of its own (setup_hold), so critical runs at the checkerboard's cost. The pattern decks use the trapezoidal method and a 2 ns step limit (24% less analysis time, the same states at ss, runs/simulator_settings.md). hold_colhalf sweeps its butterflies as 10 ms ramps, 13 s a sample instead of 28 to 35 s. make test prints each bench's CPU time, sampled from /proc during the run, and JOBS follows the cores and the available memory.
-- Left: CI_BUDGET_LEFT
+- Result: the CI run on commit bf4c9cc took 2039 s on 8 cores and 176 CPU-minutes in all (checkerboard 71, critical 57, hold_colhalf 18, setup_hold 11). That is inside the 180 CPU-minutes planned for this part, but the model, logic and flow still have about 24 CPU-minutes to share, and the lock's whole-macro cycles alone cost some 140.
+
+## Read access over its limit on the extracted core
+
+- Seen in: read_access at ss, 1.1 V, 0 C once the pair was extracted: 10.61 ns against 10 ns (8.55 ns on the schematic), in a CI run of commit 287830f.
+- Cause: the drawn read bitline carries about 1.3 fF of wire and larger drain junctions a cell, so RBL swings slowly, and it starts from mid-rail since it is never precharged. The tristate buffer's standard-Vt input switched only near 0.3 V on a falling RBL and 0.8 V on a rising one, 2.3 to 2.8 ns after RBL crossed mid-rail (probe run of the read deck at ss).
+- Fix: low-Vt devices on the buffer's RBL input, a stronger enable stack and a larger data line inverter in inibit_dout. read_access at ss gives 8.84 ns (read of 1 8.67 ns) in CI; the buffer is on VDD, so the VDDA leakage row does not move.
