@@ -12,18 +12,27 @@ JOBS ?= $(shell cores=$$(nproc); runs=$$(awk '/MemAvailable/ {print int($$2 / 36
 include mk/ctrl.mk
 include mk/tile.mk
 
-.PHONY: all build typ margins mc crossings test tile model logic clean
+.PHONY: all build typ margins mc crossings plots test tile model logic clean
 
 all: build
 
-build: build/inibit_ctrl.spice tile-gds
+# SET-UP
+# The Python packages come from the one requirements file that CI installs too.
+build/requirements.stamp: requirements.txt
+	@tools/check_setup.sh $(PYTHON) ngspice yosys $(SIGNOFF)
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: build/requirements.stamp build/inibit_ctrl.spice tile-gds
 	$(PYTHON) tools/gen_levels.py --check
 	$(PYTHON) tools/stimulus.py --check
 
 # MAIN JOB
 # the whole array writes and reads a checkerboard and its inverse, four segments at tt
 typ: build
-	$(SIGNOFF) sim $(CONFIG) checkerboard --corner tt -j $(JOBS)
+	$(PYTHON) tools/progress.py --root build/signoff/inibit.sim.checkerboard --runs 4 --row checkerboard \
+		--figure checkerboard.errors --max 0 -- $(SIGNOFF) sim $(CONFIG) checkerboard --corner tt -j $(JOBS)
 
 # CELL MARGINS
 # write margin at the corner's temperature, 1.1 V and 0.9 V, with the assist and with its switches held on (assist=0)
@@ -53,6 +62,22 @@ crossings: build
 	$(PYTHON) tools/crossings_config.py runs/crossings.toml $(CONFIG) -o build/crossings.toml
 	$(SIGNOFF) sim build/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) | tee runs/crossings.log; \
 	exit $${PIPESTATUS[0]}
+
+# DATASHEET PLOTS
+# butterflies at the worst column-half corner, the write trip at the worst write corner with and without
+# the assist, a read at ss, and the tile
+PLOT_RUNS := build/signoff/inibit.sim
+plots: build
+	$(SIGNOFF) sim $(CONFIG) hold_colhalf --corner sf --samples 0
+	$(SIGNOFF) sim $(CONFIG) write_margin --corner fs --at assist=1,0 --at temp=0 -j 2
+	$(SIGNOFF) sim $(CONFIG) read_access --corner ss
+	$(PYTHON) tools/plot_datasheet.py --out doc \
+		--hold $(PLOT_RUNS).hold_colhalf/spec/hold_colhalf/sf --hold-label "sf, 1.1 V, 70 C" \
+		--assist $(PLOT_RUNS).write_margin/spec/write_margin/fs_assist_1.0_temp_0.0 \
+		--held $(PLOT_RUNS).write_margin/spec/write_margin/fs_assist_0.0_temp_0.0 \
+		--write-label "fs, 1.1 V, 0 C" --vdd 1.1 \
+		--read $(PLOT_RUNS).read_access/spec/read_access/ss --read-label "ss, 1.1 V, 0 C"
+	$(MAKE) tile-png
 
 # WHAT CI RUNS
 # The CPU time of every process under build/signoff is sampled during the run and printed by bench.

@@ -6,9 +6,10 @@ inibit checkerboard: every word written and read back, checkerboard then inverse
 .include ../tests/cases/checkerboard.inc
 
 * KLU runs the transient of this netlist about twice as fast as the default sparse solver. The
-* trapezoidal method and a 2 ns step limit took a cycle from 8.3 to 6.4 s against gear and 1 ns,
-* with the same sampled states (runs/simulator_settings.md).
-.option method=trap klu
+* trapezoidal method, a 2 ns step limit, device bypass and a looser truncation error factor take a
+* cycle to about two thirds of the time, with the same states at every cycle's check
+* (runs/simulator_settings.md). Edges of Q move by up to a few hundred ps, which this deck does not time.
+.option method=trap klu bypass=1 trtol=15
 .tran 5n {tstop} 0 2n uic
 
 * The case file sets cell_nodes, the Q node of every cell.

@@ -6,8 +6,9 @@ inibit read_access: write and read 1111 and 0000 at the far word (15, 3), whole 
 .include ../tests/cases/read_access.inc
 
 * KLU runs the transient of this netlist about twice as fast as the default sparse solver. The
-* trapezoidal method gave the access time of gear within the tolerance in runs/simulator_settings.md.
-.option method=trap klu
+* trapezoidal method and device bypass gave the access time of gear within the tolerance in
+* runs/simulator_settings.md.
+.option method=trap klu bypass=1
 .tran 5n {tstop} 0 0.25n uic
 
 * tacc.txt keeps every time point for the access time.

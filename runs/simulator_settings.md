@@ -83,3 +83,37 @@ against the 10 ms ramp (`signoff sim SCRATCH hold_t2 hold_fast --corner C --samp
 The ramp reads -0.15 to +1.13 mV from the DC sweep in 10 mV steps, and a nominal run took 12.5 to
 13.2 s of CPU time for the whole `signoff sim` against 28 to 38 s with DC sweeps, measured beside other
 runs.
+
+## Device bypass and the truncation error factor, on the drawn core
+
+The extracted pair made a cycle slower (93 s of analysis for the 420 ns cut of checkerboard segment 1
+at tt, run alone), and a CI run on commit 92e5de3 took 212 CPU-minutes. Device bypass
+(`bypass=1`, which skips a device's evaluation while its terminal voltages stay within the
+tolerances) and a truncation error factor of 15 (`trtol=15`, against 7) were run side by side on the
+netlists of commit 92e5de3, three runs at a time beside other work, and compared with
+tools/compare_runs.py against the landed settings (trap, 2 ns step limit, KLU).
+
+| deck | settings | analysis or run time | states, 5 ns grid | states at each check | figure |
+|---|---|---|---|---|---|
+| checkerboard 420 ns cut, tt | landed (alone) | 93.4 s analysis | reference | reference | |
+| checkerboard 420 ns cut, tt | bypass | 74.8 s | 0 side changes, largest 0.88 mV | largest 0.14 mV | |
+| checkerboard 420 ns cut, tt | trtol=15 | 73.5 s | 0 side changes, largest 57 mV at t = 0 | largest 1.33 mV | |
+| checkerboard 420 ns cut, tt | bypass, trtol=15 | 58.5 s | 0 side changes, largest 57 mV at t = 0 | largest 1.24 mV | |
+| critical segment 1, ss | landed | 389 s run | reference | reference | 0 errors |
+| critical segment 1, ss | bypass | 324 s | 0 side changes, largest 55 mV (Q0 edge) | largest 0.06 mV | 0 errors |
+| critical segment 1, ss | bypass, trtol=15 | 251 s | 24 side changes, all on Q edges, largest 282 mV | 0 side changes, largest 1.87 mV | 0 errors |
+| read_access, ss | landed | 126 s run | | | 8.8405 ns |
+| read_access, ss | bypass | 114 s | 0.1 ns grid: largest 2.3 mV | | 8.8401 ns |
+| read_access, ss | bypass, trtol=15 | 111 s | 0.1 ns grid: largest 35 mV | | 8.8337 ns |
+
+Made by `signoff sim SCRATCH cb_byp cb_bypt cb_trt --corner tt -j 3`,
+`signoff sim SCRATCH crit_base crit_byp crit_bypt --corner ss --at segment=1 -j 3` and
+`signoff sim SCRATCH ra_base ra_byp ra_bypt --corner ss -j 3` on scratch copies of the decks with only
+the .option line changed, then `compare_runs.py REFERENCE CANDIDATE --vdd V [--start 135e-9 --step 40e-9]`.
+
+Bypass changed no figure and no state, so every whole-macro deck with the trapezoidal method takes it.
+The looser truncation error factor moves the edges of Q by up to a few hundred ps at a 2 ns step
+limit, and left every state at every cycle's check, where the pattern decks judge, within 1.9 mV. The
+critical and checkerboard decks, which judge states only, take it as well. The decks that time an
+edge (read_access, setup_hold) keep the default factor, and the gear decks (power, standby) were not
+changed.
