@@ -76,22 +76,59 @@ The input latches and their enable are hand-written standard-Vt cells. The
 kit's latches, whose pull-ups are high-Vt devices, missed the low phase at
 1.0 V (doc/failures.md).
 
-Timing rules:
+## Timing
 
 | rule | value | source |
 |---|---|---|
 | clock period, low and high phase | 40 ns, 20 ns each | specification |
 | input setup to CLK rise (A, D, CEN, WEN) | 10 ns | setup_hold bench at every corner, inputs valid only from 10 ns before to 2 ns after the rise and inverted outside |
 | input hold after CLK rise | 2 ns | the same bench |
-| CEN after RSTN release | high through the first CLK rise after release | controller design |
+| read access, CLK rise to Q | 8.84 ns at ss, 1.1 V, 0 C (at most 10 ns); other corners in the table below | read_access and model benches |
+| Q after a read | held until the next read; writes and deselected cycles leave it | dout keeper |
+| CEN around RSTN release | high from the release through the first CLK rise after it | controller design |
+
+A read. A, CEN = 0 and WEN = 1 are set up 10 ns before CLK rise and held
+2 ns after it. The read window RDEN follows CLK high, and Q takes the word's
+value t_acc after the rise. Q then holds until the next read.
 
 ```
- CLK   ____/~~~~~~~~~\_________/~~~~~~~~~\_____
- A,D   ==X=====valid=====X==========
-            |<- 10 ns ->|<2>|
- RDEN  _____/~~~~~~~~~\_________ (read window, high phase only)
- Q     ===========X==== data ================
-            |<t_acc>|
+           |<------------- 40 ns ------------->|
+ CLK   ____/~~~~~~~~~~~~~~~~\__________________/~~~~~~~~
+ A     ==X=======ADDR=======X======================X====
+ CEN   ~~\______________________________________________
+ WEN   ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+         |<-- 10 ns -->|<2>|
+ RDEN  ________________/~~~~~~~~~~~~~~~~\_______________
+ Q     ========old=========X=====new (held)==============
+                       |<t_acc>|
+```
+
+A write. A, D, CEN = 0 and WEN = 0 are set up and held as for a read. The
+write window WREN follows CLK high, and the cell is written while WWL and CWL
+are both high. Q does not change.
+
+```
+ CLK   ____/~~~~~~~~~~~~~~~~\__________________/~~~~~~~~
+ A, D  ==X=====ADDR, DATA===X======================X====
+ CEN   ~~\______________________________________________
+ WEN   ~~\______________________________________________
+ WREN  ________________/~~~~~~~~~~~~~~~~\_______________
+ Q     ========old (unchanged)===========================
+```
+
+Reset. RSTN is asynchronous. While it is low both windows stay closed and Q
+is 0. After its release the flags stay 0 until the first CLK fall, so the
+first access is taken at the first CLK rise that follows a fall. In the
+diagram RSTN is released while CLK is low, so the first rise is ignored. CEN
+must be high from the release through the first CLK rise.
+
+```
+ RSTN  ~~~\____________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ CLK   __/~~~~\____/~~~~~~~\________/~~~~~~~~\________/~~~~~~~~\___
+ CEN   ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\________________________
+ Q     ~~~\________________________________________X===read data===
+                         first rise      armed      first access
+                         (ignored)       at fall    at this rise
 ```
 
 The input path leaves room in the low phase. At ss, 0 C the last latch or
