@@ -39,6 +39,8 @@ module inibit_model #(
     logic       wrenf;       // write window at the far row driver and the column drivers
     logic       read_open;   // RWL and RWLB of the addressed row
     logic       write_open;  // WWL of the addressed row with its word's CWLs
+    logic [5:0] write_address;
+    logic [3:0] write_data;  // WBL of the written word
     logic [3:0] data_line;   // DL, held by the keeper between reads
 
     logic [15:0] cells [0:15];  // cells[row][4 * bit + word column]
@@ -65,16 +67,20 @@ module inibit_model #(
     assign #(T_RDEN) wrenf = wren;
 
     // ROW DRIVERS
-    assign #(T_ROW) read_open  = rdenf;
-    assign #(T_ROW) write_open = wrenf;
+    // The write window and the decoded address pass the same drivers, so the
+    // word lines see both after one delay. The latches reopen as the window
+    // closes at the drivers' inputs, and the new address never opens a row.
+    assign #(T_ROW) read_open = rdenf;
+    assign #(T_ROW) {write_open, write_address, write_data} = (wrenf !== 1'b0) ? {wrenf, aq, dq} : 11'b0;
 
     // WRITE
     // The series write path is open while the window is, so the addressed word
-    // follows DQ for the whole window. An unknown window writes an unknown word.
-    always @(write_open or aq or dq) begin
+    // follows the write bitlines for the whole window. An unknown window writes
+    // an unknown word.
+    always @(write_open or write_address or write_data) begin
         if (write_open !== 1'b0) begin
             for (int b = 0; b < 4; b++)
-                cells[row][4 * b + column] = (write_open === 1'b1) ? dq[b] : 1'bx;
+                cells[write_address[5:2]][4 * b + write_address[1:0]] = (write_open === 1'b1) ? write_data[b] : 1'bx;
         end
     end
 
@@ -107,9 +113,13 @@ module inibit_model #(
     end
 
     // DATA OUT
-    // The reset device pulls DL to 0 while RSTN is low, and Q follows DL.
-    always @(RSTN) begin
-        if (RSTN !== 1'b1) data_line = (RSTN === 1'b0) ? 4'b0000 : 4'bxxxx;
+    // The reset device pulls DL to 0 while RSTN is low, and Q follows DL. The
+    // level is applied before the first wait, so a reset that is already low
+    // at time 0 clears DL too.
+    always begin
+        if (RSTN === 1'b0)       data_line = 4'b0000;
+        else if (RSTN !== 1'b1) data_line = 4'bxxxx;
+        @(RSTN);
     end
 
     for (genvar b = 0; b < 4; b++) begin : out_bit
@@ -127,6 +137,10 @@ module inibit_model #(
     int clock_errors   = 0;
     int read_errors    = 0;
 
+    // Times are compared to half a picosecond, since the differences of
+    // $realtime values carry rounding.
+    localparam real EPSILON = 0.0005;
+
     realtime rose_at    = -1.0e9;
     realtime fell_at    = -1.0e9;
     realtime cen_at     = -1.0e9;
@@ -143,24 +157,24 @@ module inibit_model #(
 
     // The setup and hold rules cover the four inputs of every access, and CEN
     // at every rise because it decides whether there is an access at all.
-    always @(posedge CLK) begin
+    always @(posedge CLK) if (CLK === 1'b1) begin
         rose_at = $realtime;
         access  = (CEN !== 1'b1);
         if (started() && RSTN === 1'b1) begin
-            if (rose_at - cen_at < T_SETUP) begin
+            if (rose_at - cen_at < T_SETUP - EPSILON) begin
                 setup_errors++;
                 $error("inibit_model: CEN changed %0.3f ns before CLK rise, setup is %0.3f ns", rose_at - cen_at, T_SETUP);
             end
             if (access) begin
-                if (rose_at - wen_at < T_SETUP) begin
+                if (rose_at - wen_at < T_SETUP - EPSILON) begin
                     setup_errors++;
                     $error("inibit_model: WEN changed %0.3f ns before CLK rise, setup is %0.3f ns", rose_at - wen_at, T_SETUP);
                 end
-                if (rose_at - a_at < T_SETUP) begin
+                if (rose_at - a_at < T_SETUP - EPSILON) begin
                     setup_errors++;
                     $error("inibit_model: A changed %0.3f ns before CLK rise, setup is %0.3f ns", rose_at - a_at, T_SETUP);
                 end
-                if (rose_at - d_at < T_SETUP) begin
+                if (rose_at - d_at < T_SETUP - EPSILON) begin
                     setup_errors++;
                     $error("inibit_model: D changed %0.3f ns before CLK rise, setup is %0.3f ns", rose_at - d_at, T_SETUP);
                 end
@@ -187,7 +201,7 @@ module inibit_model #(
     end
 
     function automatic logic in_hold();
-        return started() && RSTN === 1'b1 && $realtime - rose_at < T_HOLD;
+        return started() && RSTN === 1'b1 && $realtime - rose_at < T_HOLD - EPSILON;
     endfunction
 
     always @(CEN) begin
@@ -230,19 +244,23 @@ module inibit_model #(
         end
     end
 
-    // The phases are timed only out of reset, where they open windows.
+    // The phases are timed out of reset, where they open windows, and only
+    // between clean edges, so an unknown CLK counts once above.
+    logic clk_was = 1'bx;
+
     always @(CLK) begin
         if (started() && RSTN === 1'b1) begin
-            if (CLK === 1'b1 && $realtime - fell_at < T_PHASE - 0.001) begin
+            if (clk_was === 1'b0 && CLK === 1'b1 && $realtime - fell_at < T_PHASE - EPSILON) begin
                 clock_errors++;
                 $error("inibit_model: CLK low phase of %0.3f ns, at least %0.3f ns", $realtime - fell_at, T_PHASE);
             end
-            if (CLK === 1'b0 && $realtime - rose_at < T_PHASE - 0.001) begin
+            if (clk_was === 1'b1 && CLK === 1'b0 && $realtime - rose_at < T_PHASE - EPSILON) begin
                 clock_errors++;
                 $error("inibit_model: CLK high phase of %0.3f ns, at least %0.3f ns", $realtime - rose_at, T_PHASE);
             end
         end
-        if (CLK === 1'b0) fell_at = $realtime;
+        if (clk_was === 1'b1 && CLK === 1'b0) fell_at = $realtime;
+        clk_was = CLK;
     end
 
     // RSTN is released with CEN high, and CEN stays high through the first
