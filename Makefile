@@ -68,9 +68,17 @@ test: build
 	echo "== CPU time"; $(PYTHON) tools/cpu_time.py report build/cpu.json || status=1; \
 	exit $$status
 
-# PARTS NOT BUILT YET
-model logic:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# LOGIC
+# the model's self-checking bench and the reset test in Icarus, on the controller's RTL and its mapped netlist
+logic: build/inibit_ctrl.spice
+	$(PYTHON) tools/logic_bench.py --gate-json build/inibit_ctrl.json --name logic.failures
+
+# MODEL SOAK
+# a million random cycles through the model against the reference memory, result written to runs/
+SOAK_CYCLES ?= 1000000
+SOAK_SEED ?= 1
+model:
+	$(PYTHON) tools/model_soak.py --cycles $(SOAK_CYCLES) --seed $(SOAK_SEED) --out runs/model_soak.md --target "make model"
 
 clean:
 	rm -rf build

@@ -45,7 +45,9 @@ module inibit_model_tb #(
     logic       loose = 1'b0;      // Q is not judged in this cycle
     realtime    due_at [0:3];      // when each Q bit must change, or -1
     logic       due_value [0:3];
+    logic       due_read [0:3];    // the change due is a read's, not a reset's
     realtime    rose_at = 0.0;
+    realtime    slowest [0:1] = '{0.0, 0.0};  // longest CLK rise to Q of a read, by value
 
     int   failures = 0;
     int   reads    = 0;
@@ -76,6 +78,8 @@ module inibit_model_tb #(
                     fail($sformatf("Q%0d changed at %0.3f ns, due at %0.3f ns", b, $realtime, due_at[b]));
                 else if (Q[b] !== due_value[b])
                     fail($sformatf("Q%0d changed to %b, %b due", b, Q[b], due_value[b]));
+                else if (due_read[b] && $realtime - rose_at > slowest[Q[b]])
+                    slowest[Q[b]] = $realtime - rose_at;
             end
             due_at[b] = -1.0;
         end
@@ -86,6 +90,7 @@ module inibit_model_tb #(
             if (value[b] !== expected_q[b]) begin
                 due_at[b]    = from + (reading ? access_time(value[b]) : T_OUT0);
                 due_value[b] = value[b];
+                due_read[b]  = reading;
             end
             else due_at[b] = -1.0;
         end
@@ -603,6 +608,8 @@ module inibit_model_tb #(
         $display("tb.writes = %0d", writes);
         $display("tb.idles = %0d", idles);
         $display("tb.model_errors = %0d", dut.errors);
+        $display("tb.access0_ps = %0d", $rtoi(slowest[0] * 1000.0 + 0.5));
+        $display("tb.access1_ps = %0d", $rtoi(slowest[1] * 1000.0 + 0.5));
         $display("tb.failures = %0d", failures);
         $finish;
     end
