@@ -20,7 +20,8 @@ the mapped controller that Yosys wrote, with the kit's cell models.
 Every bench must end in one line "tb.failures = N" and exit 0. The sum over
 the benches is printed as NAME = N. A bench that does not compile, does not
 finish, or prints no such line, a garbled one or two of them, fails the run
-with exit status 2 and no figure. Exit status 1 means failures were counted.
+with exit status 2 and no figure. Exit status 1 means failures were counted,
+unless --count-only is given for a caller that judges the figure itself.
 """
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,6 +148,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=20000, help="random cycles of the model bench")
     parser.add_argument("--iverilog", help=f"the iverilog to use (default: on PATH, else {IVERILOG_DEFAULT})")
     parser.add_argument("--name", default="failures", help="name of the printed figure")
+    parser.add_argument("--count-only", action="store_true", help="exit 0 when every bench ran, whatever it counted")
     args = parser.parse_args(argv)
 
     iverilog, vvp = find_iverilog(args.iverilog)
@@ -174,7 +176,7 @@ def main(argv=None):
             return 2
 
     print(f"{args.name} = {total}")
-    return 1 if total else 0
+    return 1 if total and not args.count_only else 0
 
 
 if __name__ == "__main__":

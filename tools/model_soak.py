@@ -2,6 +2,7 @@
 import argparse
 import datetime
 import resource
+import shlex
 import subprocess
 import sys
 import tempfile
@@ -60,7 +61,7 @@ def report(values, seed, command, seconds, cpu_seconds, peak_mb):
         f"| CPU time (iverilog and vvp) | {cpu_seconds:.1f} s |",
         f"| peak memory of one process | {peak_mb:.0f} MB |",
         "",
-        f"Written by `{command}` on {commit()}, {datetime.date.today().isoformat()}, one core.",
+        f"Written by {command} on {commit()}, {datetime.date.today().isoformat()}, one core.",
         "",
     ]
     return "\n".join(lines)
@@ -105,9 +106,13 @@ def main(argv=None):
     for line in output.splitlines():
         if line.startswith("FAIL"):
             print(line)
-    command = "python3 tools/model_soak.py " + " ".join(sys.argv[1:] if argv is None else argv)
+    options = [option for option in (sys.argv[1:] if argv is None else argv)]
+    if "--target" in options:
+        where = options.index("--target")
+        del options[where:where + 2]
+    command = f"`{shlex.join(['python3', 'tools/model_soak.py', *options])}`"
     if args.target:
-        command = f"{args.target}` (`{command}"
+        command = f"`{args.target}`, which runs {command},"
     text = report(values, args.seed, command, seconds, usage.ru_utime + usage.ru_stime, usage.ru_maxrss / 1024)
     if args.out:
         args.out.parent.mkdir(parents=True, exist_ok=True)
