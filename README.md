@@ -86,10 +86,11 @@ Other targets:
 | `make crossings` | each block's shortest bench once at the crossings of the supply and temperature ranges (runs/crossings.toml), log written to runs/ |
 | `make tile` | redraws the pair, the generator and the 2 x 4 tile, then runs `signoff run signoff/tile.toml` (DRC, LVS, extraction, the tile write bench at tt, ss and ff, the planted layout fault) |
 | `make tile-gds`, `make tile-png` | the GDS alone, or the GDS and doc/tile.png |
-| `make model`, `make logic` | not built yet; they exit with an error |
+| `make logic` | the self-checking bench of the real-number model (rtl/inibit_model.sv) with the budget delays and with unequal delays for 0 and 1, and the reset test on the controller's RTL and on its mapped netlist, in Icarus; prints `logic.failures` |
+| `make model` | a million seeded random cycles through the model against the bench's reference memory, result written to runs/model_soak.md |
 
 The project needs `signoff`, the sign-off command of this workplace, with
-ngspice 45, Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, and the
+ngspice 45, Yosys with read_slang, Icarus Verilog 13 (`make logic`, `make model`), the sky130A kit under `$PDK_ROOT`, and the
 Python packages in requirements.txt.
 The last line that `signoff run` prints decides: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
@@ -105,10 +106,10 @@ runs at a time and 176 CPU-minutes in all, 173 of them in signoff (checkerboard
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; inibit_array and inibit_macro hold instances only and are written by tools/gen_levels.py |
-| rtl/, syn/, mk/ | the controller in SystemVerilog with models of its two hand-written cells, its Yosys script and its make rules |
+| rtl/, syn/, mk/ | the controller in SystemVerilog with models of its two hand-written cells, the real-number model of the macro, the controller's Yosys script and its make rules |
 | benches/ | plain ngspice decks, one a figure of the specification |
 | layout/ | the gdstk script that draws the pair, the generator and the tile into build/gds/ |
 | tools/ | measurement code (noise margin, write trip, access time, state check) and the stimulus generator |
-| tests/ | pytest tests; tests/cases holds inputs the project writes itself, tests/faults the planted faults |
+| tests/ | pytest tests; tests/logic holds the Icarus benches, tests/cases inputs the project writes itself, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review and design failures |
