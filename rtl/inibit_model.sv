@@ -1,6 +1,6 @@
+// Real-number model of the inibit macro around the controller's own RTL.
 `timescale 1ns/1ps
 
-// Real-number model of the inibit macro around the controller's own RTL.
 module inibit_model #(
     // READ PATH STAGES (ns)
     // The defaults are the read access budget of the plan, a placeholder until

@@ -1,6 +1,6 @@
+// Self-checking bench of the inibit model against a reference memory.
 `timescale 1ns/1ps
 
-// Self-checking bench of the inibit model against a reference memory.
 module inibit_model_tb #(
     parameter real T_WINDOW = 1.4,
     parameter real T_RDEN   = 1.0,

@@ -1,6 +1,6 @@
+// Reset test of the inibit model and controller, failing on any unknown output.
 `timescale 1ns/1ps
 
-// Reset test of the inibit model and controller: no output unknown after reset.
 module inibit_reset_tb #(
     parameter int SEED       = 1,
     parameter int CYCLES     = 4000,
