@@ -18,8 +18,8 @@ figures of the plan.
 | timing rules the model reported broken | 0 |
 | seed | 1 |
 | read access of the model, reading 0 / 1 | 8.300 / 8.300 ns |
-| wall time | 60.5 s |
-| CPU time (iverilog and vvp) | 60.6 s |
+| wall time | 62.2 s |
+| CPU time (iverilog and vvp) | 62.3 s |
 | peak memory of one process | 15 MB |
 
-Written by `make model`, which runs `python3 tools/model_soak.py --cycles 1000000 --seed 1 --out runs/model_soak.md`, on commit cbf2020 with uncommitted changes, 2026-12-24, one core.
+Written by `make model`, which runs `python3 tools/model_soak.py --cycles 1000000 --seed 1 --out runs/model_soak.md`, on commit 30a0011, 2026-12-24, one core.
