@@ -216,6 +216,27 @@ held 1 read 0.74 V 7 ns after the window and no cell flipped in any run.
   sigma 36.6 mV, mean - 3 sigma 133.8 mV, lowest 146.1 mV).
 - The 200 samples at fs and 100 at sf that were planned were not run.
 
+## Floorplan
+
+Only the core is drawn. The sketch is the planned floorplan on which the
+area estimate below rests, with the signal pins on the lower edge and VDD,
+VDDA and VSS on rings.
+
+```
+        +-------------+----------------------------------------+
+        |             |  array: 16 rows x 8 inibit_pair        |
+        |  predec x3  |  (16 x 16 cells, 102.3 um x 87.8 um)   |
+        |  rowdrv x16 |  RWL, RWLB, WWL run along the rows     |
+        |             |  RBL, VDDM1, VDDM2, CWL up the columns |
+        |             +----------------------------------------+
+        |             |  inibit_dvdd x16 (14.2 um high)        |
+        +-------------+----------------------------------------+
+        |  ctrl       |  cwldrv x16, wdrv x8, tsb x16, dout x4 |
+        |  wingate    |                                        |
+        +-------------+----------------------------------------+
+          CLK RSTN CEN WEN A0..A5        D0..D3        Q0..Q3
+```
+
 ## Layout and area
 
 The core is drawn by layout/inibit_layout.py (gdstk) and checked by
