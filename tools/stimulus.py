@@ -132,6 +132,12 @@ def read_access_case():
     return {"initial": checkerboard(), "segments": [[write(15, 3, 0b1111), read(15, 3), write(15, 3, 0b0000), read(15, 3)]]}
 
 
+def model_read_case():
+    # the first read leaves the far word's bitlines at 0, so each measured read swings them fully
+    return {"initial": checkerboard(),
+            "segments": [[read(15, 3), write(15, 3, 0b1111), read(15, 3), write(15, 3, 0b0000), read(15, 3)]]}
+
+
 def power_case():
     generator = random.Random(POWER_SEED)
     operations = []
@@ -155,6 +161,7 @@ BENCHES = {
     "critical": critical_case,
     "setup_hold": setup_hold_case,
     "read_access": read_access_case,
+    "model_read": model_read_case,
     "power": power_case,
     "standby": standby_case,
 }
