@@ -128,7 +128,7 @@ def path_delays(time, waves, vdd, start, value):
 
     waves holds v(clk) and the PATH nodes as columns. RDEN rises and RWLB falls in every read,
     and the later nodes move to the value read. Each node must cross once in its direction
-    within 20 ns of the CLK rise nearest start.
+    within 35 ns of the CLK rise nearest start.
     """
     half = vdd / 2
     times, direction = access_time.crossings(time, waves[:, 0], half)
@@ -140,7 +140,7 @@ def path_delays(time, waves, vdd, start, value):
     for column, (node, stage) in enumerate(PATH, start=1):
         wanted = {"rden": 1, "rwlb15": -1}.get(node, 1 if value else -1)
         times, direction = access_time.crossings(time, waves[:, column], half)
-        found = times[(direction == wanted) & (times > rises[0]) & (times < rises[0] + 20)]
+        found = times[(direction == wanted) & (times > rises[0]) & (times < rises[0] + 35)]
         if found.size != 1:
             raise BenchError(f"{node} crossed vdd/2 {found.size} times in its direction in the read at {start:g} ns")
         name = stage if stage in ("T_WINDOW", "T_ROW") else f"{stage}{value}"

@@ -123,7 +123,7 @@ xtsb14b rbl14b lo hi dlb vdd 0 inibit_tsb
 xtsb15b rbl15b hi hi dlb vdd 0 inibit_tsb
 xdoutb dlb hi qb vdd 0 inibit_dout
 
-.tran 10p 8n 0 20p
+.tran 10p 12n 0 50p
 .meas tran t_cell1 trig v(rwlba) val={vdd/2} fall=1 targ v(rbl15a) val={vdd/2} rise=1
 .meas tran t_cell0 trig v(rwlbb) val={vdd/2} fall=1 targ v(rbl15b) val={vdd/2} fall=1
 .end

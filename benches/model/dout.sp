@@ -7,8 +7,8 @@ vvdd vdd 0 {vdd}
 vvddb vddb 0 {vdd}
 
 * INPUTS
-* RBL rises at 2 ns and falls at 8 ns, inside one read window
-vs_rbl s_rbl 0 pwl(0 0 2n 0 2.2n {vdd} 8n {vdd} 8.2n 0)
+* RBL rises at 2 ns and falls at 16 ns, inside one read window
+vs_rbl s_rbl 0 pwl(0 0 2n 0 2.2n {vdd} 16n {vdd} 16.2n 0)
 xin_rbl s_rbl 0 0 vddb vddb rbl sky130_fd_sc_hd__buf_2
 vs_hi s_hi 0 {vdd}
 xin_hi s_hi 0 0 vddb vddb hi sky130_fd_sc_hd__buf_2
@@ -27,7 +27,7 @@ xout_q q 0 0 vddb vddb qload sky130_fd_sc_hd__buf_2
 cload_q qload 0 1f
 cq q 0 10f
 
-.tran 10p 14n 0 20p
+.tran 10p 30n 0 50p
 .meas tran t_out1 trig v(dl) val={vdd/2} rise=1 targ v(q) val={vdd/2} rise=1
 .meas tran t_out0 trig v(dl) val={vdd/2} fall=1 targ v(q) val={vdd/2} fall=1
 .end

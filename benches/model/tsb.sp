@@ -104,7 +104,7 @@ xout_qb qb 0 0 vddb vddb qloadb sky130_fd_sc_hd__buf_2
 cload_qb qloadb 0 1f
 cqb qb 0 10f
 
-.tran 10p 8n 0 20p
+.tran 10p 20n 0 50p
 .meas tran t_tsb1 trig v(rbl15a) val={vdd/2} rise=1 targ v(dla) val={vdd/2} rise=1
 .meas tran t_tsb0 trig v(rbl15b) val={vdd/2} fall=1 targ v(dlb) val={vdd/2} fall=1
 .end
