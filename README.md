@@ -106,9 +106,9 @@ runs at a time and 176 CPU-minutes in all, 173 of them in signoff (checkerboard
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; inibit_array and inibit_macro hold instances only and are written by tools/gen_levels.py |
 | rtl/, syn/, mk/ | the controller in SystemVerilog with models of its two hand-written cells, its Yosys script and its make rules |
-| benches/ | plain ngspice decks, one a figure of the specification |
+| benches/ | plain ngspice decks, one a figure of the specification; benches/model/ holds the stage decks, the whole-macro read and the Icarus testbench of the model bench |
 | layout/ | the gdstk script that draws the pair, the generator and the tile into build/gds/ |
-| tools/ | measurement code (noise margin, write trip, access time, state check) and the stimulus generator |
+| tools/ | measurement code (noise margin, write trip, access time, state check), the stimulus generator and the model bench (model_bench.py, results in runs/model_tacc.md) |
 | tests/ | pytest tests; tests/cases holds inputs the project writes itself, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review and design failures |
