@@ -266,3 +266,47 @@ the pair's density, so it is marked as estimated.
 | generators, 16 | 16 x 6.395 um by 14.245 um, drawn generator | 1,458 |
 | periphery (estimated) | 988 hand-drawn devices at the generator's 5.1 um2 a device, three kit cells, and 30% for wiring | 6,500 |
 | macro (estimated) | | about 17,000 (66 um2 a bit) |
+
+## Using the model and the SPICE views
+
+The behavioural view is rtl/inibit_model.sv, a real-number SystemVerilog
+model built around the controller's own RTL (rtl/inibit_ctrl.sv and the
+models of the two hand-written cells). It stores 64 words of 4 bits, follows
+the pin table and the timing rules above, and delays each read by the sum of
+the read path's stages. Each stage is a real parameter in ns.
+
+| parameter | stage |
+|---|---|
+| T_WINDOW | CLK pin to RDEN at the window gate, with the RDEN wire |
+| T_RDEN | RDEN distribution (0 here, since it is inside T_WINDOW) |
+| T_ROW | row driver, RDEN to RWLB |
+| T_CELL0, T_CELL1 | selected cell onto RBL, reading 0 and 1 |
+| T_TSB0, T_TSB1 | tristate buffer onto the data line |
+| T_OUT0, T_OUT1 | output stage, data line to Q |
+| T_SETUP, T_HOLD, T_PHASE | the setup, hold and shortest clock phase that the checks apply |
+
+The defaults are the plan's budget. For a corner, take the stage delays that
+the model bench prints in its run (runs/model_tacc.md gives them at every
+corner) and pass them as parameters, for example with Icarus:
+
+    iverilog -g2012 -o sim -P tb.T_CELL1=5.928 ... rtl/inibit_model.sv rtl/inibit_ctrl.sv \
+        rtl/inibit_inlatch.sv rtl/inibit_latchen.sv tb.sv
+
+Broken rules (setup, hold, an unknown input at an access, RSTN released with
+CEN low, a short clock phase) print an error and count in the model's
+`errors`, so a testbench can fail on them. `make logic` runs the project's own
+benches around it, and `make model` runs a million random cycles through it
+(runs/model_soak.md).
+
+The transistor view is cells/inibit_macro.spice, a subcircuit with the ports
+
+    inibit_macro CLK RSTN CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA VSS
+
+It includes the hand-written blocks of cells/ and needs the controller's
+netlist, build/inibit_ctrl.spice (`make build` maps rtl/inibit_ctrl.sv onto
+the kit's cells with Yosys), and the sky130A device models. A deck runs it as
+the benches do: `.include` both files, drive the inputs through real buffers
+and start every cell from an `.ic` (benches/macro_harness.inc is an example).
+The drawn pair and generator are in build/gds after `make tile-gds`, and
+`signoff run signoff/tile.toml` extracts them. Each bench then simulates
+those extracted cells in place of the schematics.
