@@ -11,8 +11,9 @@ JOBS ?= $(shell cores=$$(nproc); runs=$$(awk '/MemAvailable/ {print int($$2 / 36
 
 include mk/ctrl.mk
 include mk/tile.mk
+include mk/flow.mk
 
-.PHONY: all build typ margins mc crossings test tile model logic clean
+.PHONY: all build typ margins mc crossings test tile model logic flow clean
 
 all: build
 
@@ -49,14 +50,14 @@ mc: build
 # CROSSINGS
 # each block's shortest bench once at the crossings of the supply and temperature ranges
 CROSSING_BENCHES := write_margin hold_colhalf margins setup_hold read_access
-crossings: build
+crossings: build flow
 	$(PYTHON) tools/crossings_config.py runs/crossings.toml $(CONFIG) -o build/crossings.toml
 	$(SIGNOFF) sim build/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) | tee runs/crossings.log; \
 	exit $${PIPESTATUS[0]}
 
 # WHAT CI RUNS
 # The CPU time of every process under build/signoff is sampled during the run and printed by bench.
-test: build
+test: build flow
 	$(PYTHON) -m pytest -q tests
 	@echo "== signoff run signoff/tile.toml and $(CONFIG), $(JOBS) runs at a time"
 	mkdir -p build/signoff

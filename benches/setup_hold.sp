@@ -1,7 +1,7 @@
 inibit setup and hold: every input valid only from 10 ns before to 2 ns after CLK rise, inverted outside, whole macro
 .param segment=1
 .include ../cells/inibit_macro.spice
-.include ../build/inibit_ctrl.spice
+.include ../build/inibit_ctrl_routed.spice
 .include macro_harness.inc
 .include ../tests/cases/setup_hold.inc
 

@@ -28,6 +28,12 @@ yosys dfflibmap -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 yosys abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 yosys opt_clean -purge
 
+# TIES
+# The reset flop's D is a constant 1, which OpenROAD cannot route as a net, so it comes
+# from a kit tie cell.
+yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+yosys opt_clean
+
 # INPUT PATH
 # No kit latch may take an input: their high-Vt pull-ups miss the low phase at
 # ss and 1.0 V.
@@ -40,4 +46,7 @@ yosys select -assert-none t:\$*
 yosys check -assert
 yosys stat -liberty $liberty
 
+# OUTPUT
+# The Verilog netlist is what the OpenROAD flow places and routes.
 yosys write_json [file join $root build inibit_ctrl.json]
+yosys write_verilog -noattr -noexpr [file join $root build inibit_ctrl.v]

@@ -144,3 +144,67 @@ def test_wrong_shape_fails(tmp_path):
     assert "not a Yosys netlist of the expected shape" in result.stderr
     assert "Traceback" not in result.stderr
     assert text is None
+
+
+# ROUTED NETLISTS
+# A placed and routed netlist comes as Verilog, with physical-only cells that are dropped by type.
+
+PHYSICAL = ["--drop", "sky130_fd_sc_hd__tapvpwrvgnd_*", "--drop", "sky130_fd_sc_hd__decap_*"]
+
+
+def test_routed_verilog(tmp_path):
+    result, text = run("routed_netlist.v", tmp_path, *PHYSICAL,
+                       "--cells", str(ROOT / "cells" / "inibit_inlatch.spice"))
+    assert result.returncode == 0, result.stderr
+
+    found = instances(text)
+    assert set(found) == {"Xclkbuf_0_CLK", "Xn3__1", "Xn1", "Xlatch_a0"}
+    assert found["Xlatch_a0"] == ["A0", "gate", "clknet_0_CLK", "Y", "VDD", "VSS", "inibit_inlatch"]
+    # and2_1 pins are A B VGND VNB VPB VPWR X
+    assert found["Xn1"] == ["A1", "net1", "VSS", "VSS", "VDD", "VDD", "gate", "sky130_fd_sc_hd__and2_1"]
+    assert subckt_line(text) == [".subckt", "routed", "A0", "A1", "CLK", "Y", "VDD", "VSS"]
+    assert "4 cells" in result.stdout
+
+
+def test_tie_cell_keeps_its_open_output_apart(tmp_path):
+    result, text = run("routed_netlist.v", tmp_path, *PHYSICAL,
+                       "--cells", str(ROOT / "cells" / "inibit_inlatch.spice"))
+    assert result.returncode == 0, result.stderr
+
+    tie = instances(text)["Xn3__1"]
+    assert kit_pins("sky130_fd_sc_hd__conb_1") == ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"]
+    assert tie[4] == "net1"
+    assert tie[5] not in ("VDD", "VSS", "net1") and sum(line.count(tie[5]) for line in text.splitlines()) == 1
+
+
+def test_physical_cells_need_dropping(tmp_path):
+    # A tap cell has no pins in the netlist, so it would be written as a bare cell on the rails.
+    result, text = run("routed_netlist.v", tmp_path, "--cells", str(ROOT / "cells" / "inibit_inlatch.spice"))
+    assert result.returncode == 0, result.stderr
+    assert "6 cells" in result.stdout
+    assert "sky130_fd_sc_hd__tapvpwrvgnd_1" in text
+
+
+def test_open_pin_of_other_cell_fails(tmp_path):
+    netlist = tmp_path / "open.v"
+    netlist.write_text("module open_pin (A, Y);\n input A;\n output Y;\n"
+                       " sky130_fd_sc_hd__and2_1 _1_ (.A(A), .B(), .X(Y));\nendmodule\n")
+    result, text = run(netlist, tmp_path)
+    assert result.returncode != 0
+    assert "pin B has 0 bits" in result.stderr
+    assert text is None
+
+
+def test_garbled_verilog_fails(tmp_path):
+    result, text = run("routed_garbled.v", tmp_path)
+    assert result.returncode != 0
+    assert "yosys cannot read it" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert text is None
+
+
+def test_missing_verilog_fails(tmp_path):
+    result, text = run("routed_no_such_case.v", tmp_path)
+    assert result.returncode != 0
+    assert "Verilog netlist not found" in result.stderr
+    assert text is None

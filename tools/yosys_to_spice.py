@@ -1,16 +1,22 @@
 #!/usr/bin/env python3
 
 import argparse
+import fnmatch
 import json
 import os
 import re
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLY_PINS = {"VPWR": "supply", "VPB": "supply", "VGND": "ground", "VNB": "ground",
                "VDD": "supply", "VSS": "ground"}
 SAFE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+# Outputs that a netlist may leave open: a tie cell drives only the level it is used for
+OPEN_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
 
 
 class NetlistError(Exception):
@@ -132,7 +138,7 @@ def pick_top(modules, top):
 
 
 def convert(netlist, kit, top=None, port_order=None, supply="VDD", ground="VSS",
-            header="* Generated. Do not edit."):
+            header="* Generated. Do not edit.", drop=()):
     """Return (text, cell count, transistor count) of the top module as a .subckt."""
     modules = netlist.get("modules") if isinstance(netlist, dict) else None
     if not isinstance(modules, dict) or not modules:
@@ -189,6 +195,9 @@ def convert(netlist, kit, top=None, port_order=None, supply="VDD", ground="VSS",
                 namer.claim(bit, flat)
 
     def net(bit, where):
+        if isinstance(bit, str) and bit.startswith("open "):
+            namer.claim(bit, "open" + "_".join(bit.split()[1:]))
+            return namer.by_bit[bit]
         if isinstance(bit, int):
             if bit not in namer.by_bit:
                 namer.claim(bit, f"n{bit}")
@@ -207,8 +216,12 @@ def convert(netlist, kit, top=None, port_order=None, supply="VDD", ground="VSS",
     cells = module.get("cells", {})
     if not cells:
         raise NetlistError(f"module {top} has no cells")
+    kept = 0
     for number, (name, cell) in enumerate(cells.items(), start=1):
         kind = cell.get("type", "")
+        if any(fnmatch.fnmatchcase(kind, pattern) for pattern in drop):
+            continue
+        kept += 1
         if kind not in kit:
             raise NetlistError(f"cell {name} is of type {kind}, which is not in the kit SPICE or a --cells file")
         pins, count = kit[kind]
@@ -224,6 +237,9 @@ def convert(netlist, kit, top=None, port_order=None, supply="VDD", ground="VSS",
                 nodes.append(rails[SUPPLY_PINS[pin]])
                 continue
             bits = connections.get(pin)
+            if not bits and pin in OPEN_OUTPUTS.get(kind, ()):
+                nodes.append(net(f"open {number} {pin}", f"pin {pin} of cell {name}"))
+                continue
             if bits is None:
                 raise NetlistError(f"cell {name} ({kind}) leaves pin {pin} unconnected")
             if len(bits) != 1:
@@ -237,8 +253,32 @@ def convert(netlist, kit, top=None, port_order=None, supply="VDD", ground="VSS",
         lines.append(f"{instance} {' '.join(nodes)} {kind}")
         transistors += count
 
+    if not kept:
+        raise NetlistError(f"module {top} has no cells left after dropping {' '.join(drop)}")
     lines.append(f".ends {top}")
-    return "\n".join(lines) + "\n", len(cells), transistors
+    return "\n".join(lines) + "\n", kept, transistors
+
+
+# VERILOG INPUT
+# A placed and routed netlist comes as structural Verilog. Yosys reads it, with every
+# cell left as an unknown module, and writes the same JSON as synthesis does.
+
+def read_verilog(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: Verilog netlist not found")
+    with tempfile.TemporaryDirectory() as folder:
+        output = Path(folder) / "netlist.json"
+        script = f"read_verilog -noautowire {path}; write_json {output}"
+        try:
+            run = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
+                                 env={**os.environ, "TMPDIR": "/tmp"})
+        except FileNotFoundError:
+            raise NetlistError("yosys not found, which reads a Verilog netlist") from None
+        if run.returncode != 0 or not output.is_file():
+            message = (run.stderr or run.stdout).strip().splitlines()
+            raise NetlistError(f"{path}: yosys cannot read it ({message[-1] if message else 'no message'})")
+        return json.loads(output.read_text())
 
 
 # COMMAND LINE
@@ -250,7 +290,8 @@ def main(argv=None):
                     "Cell pins follow the kit SPICE, or the .subckt line of a hand-written cell given "
                     "with --cells, supply pins go to the supply and ground nets, "
                     "and constant 0 and 1 go to ground and supply.")
-    parser.add_argument("json", help="netlist written by Yosys write_json")
+    parser.add_argument("json", help="netlist written by Yosys write_json, or a structural Verilog "
+                                     "netlist (.v), which Yosys reads first")
     parser.add_argument("-o", "--output", required=True, help="SPICE file to write")
     parser.add_argument("--kit-spice", default=str(default_kit),
                         help="kit cell netlist that gives each cell's pin order (default: %(default)s)")
@@ -262,18 +303,23 @@ def main(argv=None):
                              "of the module must appear; default: the JSON order with supply and ground last")
     parser.add_argument("--supply", default="VDD", help="net for VPWR and VPB (default: %(default)s)")
     parser.add_argument("--ground", default="VSS", help="net for VGND and VNB (default: %(default)s)")
+    parser.add_argument("--drop", action="append", default=[], metavar="PATTERN",
+                        help="leave out cells whose type matches, such as physical-only taps and fill (repeatable)")
     parser.add_argument("--source", default="rtl/inibit_ctrl.sv",
                         help="RTL file named in the first line of the output (default: %(default)s)")
     args = parser.parse_args(argv)
 
     try:
         source = Path(args.json)
-        if not source.is_file():
+        if source.suffix == ".v":
+            netlist = read_verilog(source)
+        elif not source.is_file():
             raise NetlistError(f"{source}: JSON netlist not found")
-        try:
-            netlist = json.loads(source.read_text())
-        except (json.JSONDecodeError, UnicodeDecodeError) as error:
-            raise NetlistError(f"{source}: not valid JSON ({error})") from None
+        else:
+            try:
+                netlist = json.loads(source.read_text())
+            except (json.JSONDecodeError, UnicodeDecodeError) as error:
+                raise NetlistError(f"{source}: not valid JSON ({error})") from None
         kit = read_kit(args.kit_spice)
         for path in args.cells:
             own = read_kit(path, "cell SPICE file")
@@ -285,7 +331,7 @@ def main(argv=None):
         header = f"* Generated by tools/yosys_to_spice.py from {args.source}. Do not edit."
         try:
             text, cells, transistors = convert(netlist, kit, args.top, port_order,
-                                               args.supply, args.ground, header)
+                                               args.supply, args.ground, header, args.drop)
         except (AttributeError, KeyError, TypeError, ValueError) as error:
             raise NetlistError(f"{source}: not a Yosys netlist of the expected shape "
                                f"({type(error).__name__}: {error})") from None

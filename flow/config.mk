@@ -1,0 +1,53 @@
+# ORFS configuration of the controller, read through run_flow.sh, which sets INIBIT_ROOT
+export DESIGN_NAME = inibit_ctrl
+export DESIGN_NICKNAME = inibit_ctrl
+export PLATFORM = sky130hd
+
+# NETLIST
+# Yosys's own mapping (syn/inibit_ctrl.tcl), the one the transistor benches simulate,
+# so ORFS copies it in place of synthesising the RTL again.
+export SYNTH_NETLIST_FILES = $(INIBIT_ROOT)/build/inibit_ctrl.v
+export SDC_FILE = $(INIBIT_ROOT)/flow/constraint.sdc
+export INIBIT_SDC = $(INIBIT_ROOT)/flow/constraint.sdc
+
+# HAND CELLS
+# Abstracts and Liberty views from tools/cell_lef.py and tools/characterise.py. The cells have
+# no drawn layout, so the GDS merge keeps them as empty cells.
+VIEWS = $(INIBIT_ROOT)/build/flow/views
+export ADDITIONAL_LEFS = $(VIEWS)/inibit_cells.lef
+export GDS_ALLOW_EMPTY = inibit_.*
+
+# CORNERS
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+# The hand cells are characterised at these two kit corners. No kit cell is timed at 1.1 V.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v28.lib $(VIEWS)/inibit_cells_ss_n40C_1v28.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(VIEWS)/inibit_cells_ff_n40C_1v95.lib
+
+# FLOORPLAN
+# About 240 um2 of cells; the core leaves room for one met4 and one met5 strap of the kit grid.
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5.06 5.44 54.74 54.4
+export PLACE_DENSITY = 0.5
+
+# PORTS
+# The controller's ports are nets inside the macro, driven and loaded by the macro's
+# own gates, so they get no port buffers of their own.
+export DONT_BUFFER_PORTS = 1
+
+# CLOCK TREE
+# The tree is built on CLK alone. The latch enable is a hand cell that drives G and GB
+# together, and a tree on G alone would skew the pass gates' two halves.
+export CTS_ARGS = -clk_nets CLK -repair_clock_nets -dont_use_dummy_load
+
+# REPAIR
+# The tree is built first and timing repaired after it, in post_cts.tcl, with the
+# constraints read again so that port delays follow the propagated clock.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(INIBIT_ROOT)/flow/post_cts.tcl
+export POST_FINAL_REPORT_TCL = $(INIBIT_ROOT)/flow/figures.tcl
+export HOLD_SLACK_MARGIN = 0.1
+
+# RUN
+export NUM_CORES = 1
+export SKIP_LAST_GASP = 1
