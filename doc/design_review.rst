@@ -180,8 +180,8 @@ ss 1.1 V and 1.0 V 0 C, ff 1.3 V 70 C, and both skews at 0 and 70 C) and no whol
    * - L1
      - OpenROAD stops on the controller netlist with no LEF for inibit_latchen, and OpenSTA with the kit's Liberty sees the thirteen hand cells as black boxes, so the flow's slack rows would time only the reset flop.
      - serious for the flow
-     - Planned with the flow: the hand-written latches and their enable move out of the routed controller to the macro level beside the window gate, which is simulated as transistors, or they get drawn cells with abstracts and timing views. Not done yet.
-     - signoff/pending (flow)
+     - The latches and their enable enter the flow as macros: LEF abstracts on the site grid (tools/cell_lef.py, layout not drawn) and Liberty views characterised in ngspice at the flow's two kit corners (tools/characterise.py), with the latches as latches. The enable is kept off the clock tree (doc/failures.md).
+     - flow bench (flow_setup_slack, flow_hold_slack, flow_violations); setup_hold on the routed netlist
    * - L2
      - The read and write flags are still kit gates with stacked high-Vt pull-ups. At ss, 1.0 V, 0 C with 10 ns setup, WR crosses 50% 0.7 ns after CLK rise, so the write window opens 6.7 ns after CLK against 1.4 ns at 1.1 V.
      - moderate

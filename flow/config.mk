@@ -37,8 +37,10 @@ export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE
 # The tree is built on CLK alone. The latch enable is a hand cell that drives G and GB
-# together, and a tree on G alone would skew the pass gates' two halves.
+# together, and a tree on G alone would skew the pass gates' two halves. pre_cts.tcl keeps
+# the enable itself off the tree.
 export CTS_ARGS = -clk_nets CLK -repair_clock_nets -dont_use_dummy_load
+export PRE_CTS_TCL = $(INIBIT_ROOT)/flow/pre_cts.tcl
 
 # REPAIR
 # The tree is built first and timing repaired after it, in post_cts.tcl, with the
@@ -46,8 +48,9 @@ export CTS_ARGS = -clk_nets CLK -repair_clock_nets -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(INIBIT_ROOT)/flow/post_cts.tcl
 export POST_FINAL_REPORT_TCL = $(INIBIT_ROOT)/flow/figures.tcl
+# A tenth of a nanosecond of hold margin covers the extracted parasitics against the estimates
+# that the repair works on.
 export HOLD_SLACK_MARGIN = 0.1
 
 # RUN
 export NUM_CORES = 1
-export SKIP_LAST_GASP = 1

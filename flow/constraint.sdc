@@ -26,11 +26,12 @@ set_input_delay -clock clk -max [expr {$period - 10.0}] $data_inputs
 set_input_delay -clock clk -min 2.0 $data_inputs
 
 # OUTPUTS
-# The latches' outputs must settle the predecoder's delay before CLK rise,
-# because the window gate opens RDEN or WREN at the rise. The predecoder
-# (three gate stages into sixteen row drivers) is given 3 ns, well above its
-# delay at the slow corner. RD and WR get the same budget ahead of the window gate.
-# They must also hold until CLK falls, which ends the window.
+# The latches' outputs must settle the predecoder's delay before CLK rise, because
+# the window gate opens RDEN or WREN at the rise. The predecoder took at most 1.06 ns
+# from A0 to a predecoded line with 20 fF on each line at ss, 1.28 V, -40 C, and 1.91 ns
+# at ss, 1.1 V, 0 C (a one-off deck of cells/inibit_predec.spice, not committed), so
+# it is given 3 ns. RD and WR get the same budget ahead of the window gate. Every
+# output must also hold until CLK falls, which ends the window.
 set predecode 3.0
 set_output_delay -clock clk -max $predecode [all_outputs]
 set_output_delay -clock clk -min [expr {-$period / 2}] [all_outputs]

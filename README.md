@@ -86,10 +86,12 @@ Other targets:
 | `make crossings` | each block's shortest bench once at the crossings of the supply and temperature ranges (runs/crossings.toml), log written to runs/ |
 | `make tile` | redraws the pair, the generator and the 2 x 4 tile, then runs `signoff run signoff/tile.toml` (DRC, LVS, extraction, the tile write bench at tt, ss and ff, the planted layout fault) |
 | `make tile-gds`, `make tile-png` | the GDS alone, or the GDS and doc/tile.png |
+| `make flow` | places and routes the controller through OpenROAD-flow-scripts (`$FLOW_HOME`), prints its slack and violations, and writes the routed netlist that setup_hold simulates (build/inibit_ctrl_routed.spice); `make test` and `make crossings` run it first |
 | `make model`, `make logic` | not built yet; they exit with an error |
 
 The project needs `signoff`, the sign-off command of this workplace, with
-ngspice 45, Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, and the
+ngspice 45, Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME` (for `make flow`), and the
 Python packages in requirements.txt.
 The last line that `signoff run` prints decides: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
@@ -106,6 +108,7 @@ runs at a time and 176 CPU-minutes in all, 173 of them in signoff (checkerboard
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; inibit_array and inibit_macro hold instances only and are written by tools/gen_levels.py |
 | rtl/, syn/, mk/ | the controller in SystemVerilog with models of its two hand-written cells, its Yosys script and its make rules |
+| flow/ | the controller's OpenROAD flow: script, ORFS configuration, constraints and step hooks |
 | benches/ | plain ngspice decks, one a figure of the specification |
 | layout/ | the gdstk script that draws the pair, the generator and the tile into build/gds/ |
 | tools/ | measurement code (noise margin, write trip, access time, state check) and the stimulus generator |

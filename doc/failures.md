@@ -51,3 +51,10 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Seen in: read_access at ss, 1.1 V, 0 C once the pair was extracted: 10.61 ns against 10 ns (8.55 ns on the schematic), in a CI run of commit 287830f.
 - Cause: the drawn read bitline carries about 1.3 fF of wire and larger drain junctions a cell, so RBL swings slowly, and it starts from mid-rail since it is never precharged. The tristate buffer's standard-Vt input switched only near 0.3 V on a falling RBL and 0.8 V on a rising one, 2.3 to 2.8 ns after RBL crossed mid-rail (probe run of the read deck at ss).
 - Fix: low-Vt devices on the buffer's RBL input, a stronger enable stack and a larger data line inverter in inibit_dout. read_access at ss gives 8.84 ns (read of 1 8.67 ns) in CI; the buffer is on VDD, so the VDDA leakage row does not move.
+
+## The routed controller missed the hold at 1.0 V
+
+- Seen in: setup_hold at ss, 1.0 V, 0 C on the first routed controller (`signoff sim signoff/inibit.toml setup_hold --corner ss`), with 8 wrong writes and 8 wrong reads. The same run at ss, 1.1 V and both ff runs gave 0 errors.
+- Cause: the clock tree builder treated the latch enable's CLK input as a sink and put two sky130_fd_sc_hd__clkbuf_8 ahead of it, with another three ahead of the reset flop. The latches then closed 1.2 to 1.6 ns later at ss, 1.28 V, -40 C (the flow's own slow corner, early and late paths), later still at 1.0 V, where the flow does not time, and the inputs, which change 2 ns after CLK rise, reached the still-open latches. At the flow's corners the hold slack was still positive (0.80 ns slow, 0.38 ns fast), so nothing in the flow flagged it. A hold margin of 1 ns made the repair pad the outputs, not the latch inputs, and was dropped.
+- Fix: flow/pre_cts.tcl takes the enable's CLK pin off the net while the tree is built and flow/post_cts.tcl puts it back before timing repair, so CLK reaches G through one gate as in the synthesised netlist. The builder then finds the reset flop alone on CLK and inserts no buffer.
+- Runs after the fix: setup_hold gives 0 errors at ss (1.1 V and 1.0 V, 0 C) and at ff (runs/flow.md).
