@@ -103,6 +103,34 @@ windows then open later after CLK rise (1.47 ns at 10 ns setup, 3.84 ns at
 0.5 ns, ss, 1.1 V, 0 C), which adds to the read access time, so they are not
 given as setup times.
 
+## Controller
+
+The controller holds the twelve input latches, their enable, the reset flop
+and the two flag gates. `make flow` places and routes it through the kit's
+stock OpenROAD flow (sky130hd) as the netlist that the transistor benches
+simulate, which is Yosys's own mapping with the hand-written cells in it. Those
+cells enter the flow as macros. Their LEF abstracts sit on the kit's site grid,
+and their Liberty views come from ngspice runs of their SPICE at the two kit
+corners the flow times (tools/characterise.py), with the latches as latches.
+Their layout is not drawn, so the flow's GDS holds them as empty cells.
+
+The kit's Liberty stops at 1.28 V, so the flow's slack does not time the
+controller at 1.1 V. The transistor benches do. setup_hold simulates the routed
+netlist at every corner, and at ss, 1.0 V, 0 C.
+
+| figure | value | condition | limit |
+|---|---|---|---|
+| worst setup slack | 3.17 ns | ss, 1.28 V, -40 C Liberty, 5% derate (6.66 ns at ff, 1.95 V, -40 C) | at least 0 |
+| worst hold slack | 0.22 ns | ff, 1.95 V, -40 C Liberty, 5% derate (1.86 ns at ss, 1.28 V, -40 C) | at least 0 |
+| violations after detailed routing | 0 | routing and antenna | 0 |
+| setup 10 ns, hold 2 ns on the routed netlist | 0 errors | ss at 1.1 V and 1.0 V, 0 C; ff at 1.3 V, 70 C and 1.0 V, 0 C | 0 |
+
+The flow figures come from `make flow` on commit 8a2cf61 and the setup_hold
+figures from `signoff sim` at ss and ff on its routed netlist (runs/flow.md). tt,
+sf and fs were not run on the routed netlist. The latch enable takes CLK
+straight from the pin, as the hold time needs, so the clock tree serves the
+reset flop alone.
+
 ## Skew corners
 
 In the kit's model files fs is the slow-nMOS, fast-pMOS corner and sf the
