@@ -1,4 +1,4 @@
-# ORFS configuration of the controller, read through run_flow.sh, which sets INIBIT_ROOT
+# INIBIT_ROOT comes from run_flow.sh
 export DESIGN_NAME = inibit_ctrl
 export DESIGN_NICKNAME = inibit_ctrl
 export PLATFORM = sky130hd
@@ -18,8 +18,8 @@ export ADDITIONAL_LEFS = $(VIEWS)/inibit_cells.lef
 export GDS_ALLOW_EMPTY = inibit_.*
 
 # CORNERS
-KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # The hand cells are characterised at these two kit corners. No kit cell is timed at 1.1 V.
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v28.lib $(VIEWS)/inibit_cells_ss_n40C_1v28.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib $(VIEWS)/inibit_cells_ff_n40C_1v95.lib

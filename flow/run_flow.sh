@@ -44,10 +44,12 @@ make -C "$FLOW_HOME" --no-print-directory \
 
 # ROUTED NETLIST AS SPICE
 results=$work/orfs/results/sky130hd/inibit_ctrl/base
-python3 "$root/tools/yosys_to_spice.py" "$results/6_final.v" -o "$root/build/inibit_ctrl_routed.spice" \
+# Kept in build/flow until the figures have been read, so a failed run leaves no routed netlist for make.
+python3 "$root/tools/yosys_to_spice.py" "$results/6_final.v" -o "$work/inibit_ctrl_routed.spice" \
     --kit-spice "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
     --cells "$root/cells/inibit_latchen.spice" --cells "$root/cells/inibit_inlatch.spice" \
     --ports "CLK RSTN CEN WEN A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 RDENF WRENF AQ0 AQ1 AQ2 AQ3 AQ4 AQ5 DQ0 DQ1 DQ2 DQ3 RD WR VDD VSS" \
     --drop "sky130_fd_sc_hd__tapvpwrvgnd_*" --drop "sky130_fd_sc_hd__fill_*" --drop "sky130_fd_sc_hd__decap_*" \
     --source "build/flow/orfs/results/sky130hd/inibit_ctrl/base/6_final.v"
 python3 "$root/tools/flow_figures.py" "$work/orfs"
+mv "$work/inibit_ctrl_routed.spice" "$root/build/inibit_ctrl_routed.spice"

@@ -4,8 +4,6 @@
 FLOW_SOURCES := build/inibit_ctrl.v flow/run_flow.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl \
 	flow/figures.tcl flow/pre_cts.tcl tools/cell_lef.py tools/characterise.py tools/yosys_to_spice.py tools/flow_figures.py $(CTRL_CELLS)
 
-build/inibit_ctrl.v: build/inibit_ctrl.spice
-
 build/inibit_ctrl_routed.spice: $(FLOW_SOURCES)
 	mkdir -p build/flow
 	/usr/bin/time -v -o build/flow/time.txt flow/run_flow.sh

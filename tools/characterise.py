@@ -36,6 +36,8 @@ class CharacteriseError(Exception):
 
 
 # STIMULUS
+# Data and clock come from ramps of the tables' own transition, as Liberty defines its index.
+# G and GB come from a real latch enable loaded with twelve latches.
 
 def edge(t50, slew, low, high, rising):
     """PWL points of one ramp whose 50% crossing is at t50 (ns) with a 20 to 80% slew."""
