@@ -101,6 +101,8 @@ time as there are cores or 3.6 GB of available memory, whichever is fewer
 (`JOBS`), and prints the CPU time of each bench at the end. That CI run took 2039 s on 8 cores with six
 runs at a time and 176 CPU-minutes in all, 173 of them in signoff (checkerboard
 71, critical 57, hold_colhalf 18, setup_hold 11, the rest under 6 each).
+That run predates the flow, which `make test` now runs first, alone, in about
+140 s of CPU on one core (runs/flow.md).
 
 ## Layout of the repository
 
