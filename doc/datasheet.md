@@ -126,8 +126,9 @@ netlist at every corner, and at ss, 1.0 V, 0 C.
 | setup 10 ns, hold 2 ns on the routed netlist | 0 errors | ss at 1.1 V and 1.0 V, 0 C; ff at 1.3 V, 70 C and 1.0 V, 0 C | 0 |
 
 The flow figures come from `make flow` on commit 8a2cf61 and the setup_hold
-figures from `signoff sim` at ss and ff on its routed netlist (runs/flow.md). tt,
-sf and fs were not run on the routed netlist. The latch enable takes CLK
+figures from `signoff sim` at each corner on its routed netlist (runs/flow.md).
+tt, sf and fs at their own supply also gave 0 errors. Below the supply range,
+at sf, 1.0 V, 0 C, the routed netlist gave 24 errors and the synthesised one 16. The latch enable takes CLK
 straight from the pin, as the hold time needs, so the clock tree serves the
 reset flop alone.
 

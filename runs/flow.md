@@ -31,15 +31,28 @@ and about 50 s the flow itself.
 
 ## setup_hold on the routed netlist
 
-`signoff sim signoff/inibit.toml setup_hold --corner ss` and `--corner ff` (each also runs the
-1.0 V, 0 C case), schematic periphery with estimated wire loads, extracted pair and generator.
+`signoff sim signoff/inibit.toml setup_hold --corner C` for each of the five corners, schematic
+periphery with estimated wire loads, extracted pair and generator. `signoff sim` also runs the
+1.0 V, 0 C case at every corner, where the configuration holds it at ss alone.
 
 | corner | wrong reads | wrong writes | flips | errors |
 |---|---|---|---|---|
 | ss, 1.1 V, 0 C | 0 | 0 | 0 | 0 |
 | ss, 1.0 V, 0 C | 0 | 0 | 0 | 0 |
 | ff, 1.3 V, 70 C | 0 | 0 | 0 | 0 |
+| tt, 1.2 V, 27 C | 0 | 0 | 0 | 0 |
+| sf, 1.1 V, 70 C | 0 | 0 | 0 | 0 |
+| fs, 1.1 V, 70 C | 0 | 0 | 0 | 0 |
 | ff, 1.0 V, 0 C | 0 | 0 | 0 | 0 |
+| tt, 1.0 V, 0 C | 0 | 0 | 0 | 0 |
+| fs, 1.0 V, 0 C | 0 | 0 | 0 | 0 |
+| sf, 1.0 V, 0 C | 8 | 12 | 4 | 24 |
 
-tt, sf and fs were not run with the routed netlist. The first routed netlist, with two clock
-buffers ahead of the latch enable, gave 16 errors at ss, 1.0 V, 0 C (doc/failures.md).
+At sf (fast nMOS, slow pMOS), 1.0 V, 0 C the synthesised netlist fails as well, with 8 wrong
+reads, 8 wrong writes and no flip (16 errors, the same command with benches/setup_hold.sp
+including build/inibit_ctrl.spice for that run only). The routed netlist differs from it by the
+buf_4 that the flow put on WR. No row of the specification or of the project runs at sf and
+1.0 V, which lies below the supply range, and the failure was not looked into further.
+
+The first routed netlist, with two clock buffers ahead of the latch enable, gave 16 errors at
+ss, 1.0 V, 0 C (doc/failures.md).
