@@ -123,7 +123,7 @@ netlist at every corner, and at ss, 1.0 V, 0 C.
 | worst setup slack | 3.17 ns | ss, 1.28 V, -40 C Liberty, 5% derate (6.66 ns at ff, 1.95 V, -40 C) | at least 0 |
 | worst hold slack | 0.22 ns | ff, 1.95 V, -40 C Liberty, 5% derate (1.86 ns at ss, 1.28 V, -40 C) | at least 0 |
 | violations after detailed routing | 0 | routing and antenna | 0 |
-| setup 10 ns, hold 2 ns on the routed netlist | 0 errors | ss at 1.1 V and 1.0 V, 0 C; ff at 1.3 V, 70 C and 1.0 V, 0 C | 0 |
+| setup 10 ns, hold 2 ns on the routed netlist | 0 errors | every corner, and ss at 1.0 V, 0 C | 0 |
 
 The flow figures come from `make flow` on commit 8a2cf61 and the setup_hold
 figures from `signoff sim` at each corner on its routed netlist (runs/flow.md).
