@@ -127,10 +127,12 @@ netlist at every corner, and at ss, 1.0 V, 0 C.
 
 The flow figures come from `make flow` on commit 8a2cf61 and the setup_hold
 figures from `signoff sim` at each corner on its routed netlist (runs/flow.md).
-tt, sf and fs at their own supply also gave 0 errors. Below the supply range,
-at sf, 1.0 V, 0 C, the routed netlist gave 24 errors and the synthesised one 16. The latch enable takes CLK
-straight from the pin, as the hold time needs, so the clock tree serves the
-reset flop alone.
+Below the supply range, at sf, 1.0 V, 0 C, the routed netlist gave 24 errors
+and the synthesised one 16. No row runs there.
+
+The latch enable takes CLK straight from the pin, as the hold time needs. That
+leaves the reset flop alone on CLK, and the tree builder inserts no buffer for a
+single sink.
 
 ## Skew corners
 
