@@ -1,8 +1,9 @@
 # Controller flow
 
-Written from `make flow` on commit 8a2cf61, one thread, run alone. The routed netlist
-(build/inibit_ctrl_routed.spice) of that run is the same, line for line, as the one an
-earlier run of the same configuration wrote, on which the setup_hold runs below were made.
+Written from `make flow` on commit 8a2cf61, one thread, run alone. A second `make flow` on
+commit 7838152 gave the same figures (118.4 s user, 10.7 s system). The routed netlist (build/inibit_ctrl_routed.spice)
+of both runs is the same, line for line, as the one an earlier run of the same
+configuration wrote, on which the setup_hold runs below were made.
 
 ## Flow figures
 
