@@ -87,10 +87,12 @@ Other targets:
 | `make tile` | redraws the pair, the generator and the 2 x 4 tile, then runs `signoff run signoff/tile.toml` (DRC, LVS, extraction, the tile write bench at tt, ss and ff, the planted layout fault) |
 | `make tile-gds`, `make tile-png` | the GDS alone, or the GDS and doc/tile.png |
 | `make logic` | the self-checking bench of the real-number model (rtl/inibit_model.sv) with the budget delays and with unequal delays for 0 and 1, and the reset test on the controller's RTL and on its mapped netlist, in Icarus; prints `logic.failures` |
+| `make flow` | places and routes the controller through OpenROAD-flow-scripts (`$FLOW_HOME`), prints its slack and violations, and writes the routed netlist that setup_hold simulates (build/inibit_ctrl_routed.spice); `make test` and `make crossings` run it first |
 | `make model` | a million seeded random cycles through the model against the bench's reference memory, result written to runs/model_soak.md |
 
 The project needs `signoff`, the sign-off command of this workplace, with
-ngspice 45, Yosys with read_slang, Icarus Verilog 13 (`make logic`, `make model`), the sky130A kit under `$PDK_ROOT`, and the
+ngspice 45, Yosys with read_slang, Icarus Verilog 13 (`make logic`, `make model`), the sky130A kit under `$PDK_ROOT`, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME` (for `make flow`), and the
 Python packages in requirements.txt.
 The last line that `signoff run` prints decides: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
@@ -100,6 +102,8 @@ time as there are cores or 3.6 GB of available memory, whichever is fewer
 (`JOBS`), and prints the CPU time of each bench at the end. That CI run took 2039 s on 8 cores with six
 runs at a time and 176 CPU-minutes in all, 173 of them in signoff (checkerboard
 71, critical 57, hold_colhalf 18, setup_hold 11, the rest under 6 each).
+That run predates the flow, which `make test` now runs first, alone, in about
+140 s of CPU on one core (runs/flow.md).
 
 ## Layout of the repository
 
@@ -107,6 +111,7 @@ runs at a time and 176 CPU-minutes in all, 173 of them in signoff (checkerboard
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; inibit_array and inibit_macro hold instances only and are written by tools/gen_levels.py |
 | rtl/, syn/, mk/ | the controller in SystemVerilog with models of its two hand-written cells, the real-number model of the macro, the controller's Yosys script and its make rules |
+| flow/ | the controller's OpenROAD flow: script, ORFS configuration, constraints and step hooks |
 | benches/ | plain ngspice decks, one a figure of the specification; benches/model/ holds the stage decks, the whole-macro read and the Icarus testbench of the model bench |
 | layout/ | the gdstk script that draws the pair, the generator and the tile into build/gds/ |
 | tools/ | measurement code (noise margin, write trip, access time, state check), the stimulus generator, the model bench (model_bench.py, results in runs/model_tacc.md) and the logic bench's runner |
