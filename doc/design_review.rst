@@ -205,8 +205,13 @@ ss 1.1 V and 1.0 V 0 C, ff 1.3 V 70 C, and both skews at 0 and 70 C) and no whol
    * - L6
      - The behavioural model of the input latch ignores GB, so a swapped or stuck GB would pass a logic bench.
      - minor
-     - To be mended with the logic bench.
-     - signoff/pending (logic)
+     - None in the model. A swap of G and GB opens the latch in the high phase, which the logic bench catches (the planted fault ctrl_a3_latch_enable_swapped). A GB stuck on its own still passes the Icarus benches, and only the transistor benches see it.
+     - logic bench and its fault; setup_hold and the pattern benches on transistors
+   * - M1
+     - A read of 1 that follows a read of 0 in the same column at ss, 1.1 V, 0 C takes 13.8 ns on the transistors (model bench). read_access gave 8.84 ns because its deck starts with uic and RBL15 sat at 0.53 V, so its first read of 1 swung half the bitline.
+     - serious
+     - read_access reads the far word once before its measured reads, so each measured read swings its bitline from the other rail. The read path is then brought under 10 ns at ss (doc/failures.md).
+     - read_access, model, model_read_access
 
 Ports changed from the plan
 ---------------------------
