@@ -131,7 +131,7 @@ def test_check_finds_a_stale_case(tmp_path, monkeypatch, capsys):
     assert stimulus.main(["--bench", "read_access"]) == 0
     assert stimulus.main(["--check", "--bench", "read_access"]) == 0
     path = tmp_path / "read_access.inc"
-    path.write_text(path.read_text().replace("tstop=260n", "tstop=300n"))
+    path.write_text(path.read_text().replace("tstop=300n", "tstop=340n"))
     assert stimulus.main(["--check", "--bench", "read_access"]) == 1
     (tmp_path / "read_access.ops.json").unlink()
     assert stimulus.main(["--check", "--bench", "read_access"]) == 1

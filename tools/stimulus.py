@@ -129,13 +129,14 @@ def setup_hold_case():
 
 
 def read_access_case():
-    return {"initial": checkerboard(), "segments": [[write(15, 3, 0b1111), read(15, 3), write(15, 3, 0b0000), read(15, 3)]]}
+    # RBL is never precharged and a uic start leaves it midway, so the far word (0000 on the checkerboard) is
+    # read once first: each measured read then swings its bitlines from the other rail
+    return {"initial": checkerboard(),
+            "segments": [[read(15, 3), write(15, 3, 0b1111), read(15, 3), write(15, 3, 0b0000), read(15, 3)]]}
 
 
 def model_read_case():
-    # the first read leaves the far word's bitlines at 0, so each measured read swings them fully
-    return {"initial": checkerboard(),
-            "segments": [[read(15, 3), write(15, 3, 0b1111), read(15, 3), write(15, 3, 0b0000), read(15, 3)]]}
+    return read_access_case()
 
 
 def power_case():
