@@ -9,7 +9,8 @@ xrna rg CLK rm1 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58
 xrnb rm1 RD rm2 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrnc rm2 RSTN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * 16 row drivers, 16 tristate buffers and the controller's interlock input
-xrip RDEN rg VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* low-Vt pull-up: RDEN rose 1.5 ns after CLK at ss, 0 C through a standard-Vt one
+xrip RDEN rg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrin RDEN rg VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * WRITE WINDOW
