@@ -248,9 +248,9 @@ bench simulates the extracted pair and generator.
 
 | cell | box (um) | area (um2) | per bit (um2) |
 |---|---|---|---|
-| inibit_pair (two cells and the shared write access) | 12.79 x 5.485 | 70.15 | 35.1 |
-| inibit_dvdd (one column's generator) | 6.395 x 14.245 | 91.10 | |
-| inibit_tile (two rows of two pairs, four generators) | 26.93 x 26.315 | 708.66 | 88.6 |
+| inibit_pair (two cells and the shared write access) | 12.91 x 6.485 | 83.72 | 41.9 |
+| inibit_dvdd (one column's generator) | 6.455 x 14.245 | 91.95 | |
+| inibit_tile (two rows of two pairs, four generators) | 27.17 x 28.315 | 769.32 | 96.2 |
 
 The boxes are those of the drawn cells (`make tile`, the `CELL.area_um2`
 figures of signoff/tile.toml). The tile carries four generators for only two
@@ -262,7 +262,7 @@ the pair's density, so it is marked as estimated.
 
 | part | how | area (um2) |
 |---|---|---|
-| array, 16 rows of 8 pairs | 8 x 12.79 um by 16 x 5.485 um, drawn pair | 8,980 |
-| generators, 16 | 16 x 6.395 um by 14.245 um, drawn generator | 1,458 |
+| array, 16 rows of 8 pairs | 8 x 12.91 um by 16 x 6.485 um, drawn pair | 10,716 |
+| generators, 16 | 16 x 6.455 um by 14.245 um, drawn generator | 1,471 |
 | periphery (estimated) | 988 hand-drawn devices at the generator's 5.1 um2 a device, three kit cells, and 30% for wiring | 6,500 |
-| macro (estimated) | | about 17,000 (66 um2 a bit) |
+| macro (estimated) | | about 18,700 (73 um2 a bit) |

@@ -38,7 +38,7 @@ tests/cases/model_read.inc (written by tools/stimulus.py). It reads the far word
 once before the measured reads, so that RBL15 sits at 0 when 1111 is read and
 at vdd when 0000 is read. This matters. With `uic` every read port conducts for
 the first nanoseconds, and RBL15 is left at 0.53 V at ss, so a first read of
-1 swings only half the bitline. The access time is measured by
+1 swings only half the bitline. The read_access bench uses the same case. The access time is measured by
 tools/access_time.py from CLK at the macro pin to the last Q crossing, and
 tools/check_states.py checks every cell every cycle.
 
@@ -48,52 +48,45 @@ at the same nodes (RDEN, RWLB15, RBL15, DL3, Q3).
 
 ## Results
 
-Runs of `signoff sim signoff/inibit.toml model --corner C` on commit b72a8c3
-with rtl/inibit_model.sv of commit c7a547c of the model's branch copied in.
-Delays in ns, deck value over transistor value.
+Runs of `signoff sim signoff/inibit.toml model --corner C` on commit 52da563,
+ff and sf as one command with `-j 2`. Delays in ns, deck value over
+transistor value. The model and transistor columns give the slower read,
+named in the last column but one.
 
-| corner | T_WINDOW | T_ROW | T_CELL0 | T_CELL1 | T_TSB0 | T_TSB1 | T_OUT0 | T_OUT1 | model | transistors | error |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.526 / 0.527 | 0.432 / 0.449 | 1.488 / 1.491 | 2.169 / 2.174 | 0.667 / 0.670 | 1.109 / 1.103 | 0.433 / 0.448 | 0.501 / 0.499 | 4.737 | 4.755 | 1.06 % |
-| ss, 1.1 V, 0 C | 1.493 / 1.502 | 0.939 / 0.959 | 3.796 / 3.771 | 5.928 / 5.934 | 1.580 / 1.592 | 3.798 / 3.794 | 1.002 / 1.016 | 1.615 / 1.642 | 13.774 | 13.831 | 0.42 % |
-| ff, 1.3 V, 70 C | 0.301 / 0.307 | 0.278 / 0.293 | 0.805 / 0.785 | 1.077 / 1.015 | 0.451 / 0.457 | 0.447 / 0.498 | 0.233 / 0.254 | 0.252 / 0.240 | 2.355 | 2.355 | 1.35 % |
-| sf, 1.1 V, 70 C | 0.737 / 0.737 | 0.535 / 0.552 | 1.642 / 1.648 | 3.076 / 3.076 | 0.884 / 0.888 | 1.345 / 1.355 | 0.542 / 0.553 | 0.688 / 0.682 | 6.381 | 6.402 | 0.85 % |
-| fs, 1.1 V, 70 C | 0.615 / 0.602 | 0.677 / 0.716 | 2.547 / 2.506 | 2.008 / 1.922 | 0.479 / 0.483 | 1.350 / 1.372 | 0.579 / 0.590 | 0.558 / 0.541 | 5.208 | 5.154 | 1.05 % |
+| corner | T_WINDOW | T_ROW | T_CELL0 | T_CELL1 | T_TSB0 | T_TSB1 | T_OUT0 | T_OUT1 | model | transistors | slower read | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.477 / 0.477 | 0.313 / 0.322 | 1.350 / 1.348 | 1.514 / 1.533 | 1.172 / 1.177 | 0.670 / 0.683 | 0.349 / 0.370 | 0.428 / 0.407 | 3.661 | 3.693 | 0 | 0.87 % |
+| ss, 1.1 V, 0 C | 1.163 / 1.165 | 0.521 / 0.541 | 3.485 / 3.442 | 4.158 / 4.147 | 2.540 / 2.552 | 2.227 / 2.234 | 0.647 / 0.654 | 0.937 / 0.926 | 9.006 | 9.015 | 1 | 0.10 % |
+| ff, 1.3 V, 70 C | 0.320 / 0.321 | 0.228 / 0.236 | 0.730 / 0.696 | 0.768 / 0.737 | 0.775 / 0.818 | 0.274 / 0.302 | 0.233 / 0.232 | 0.278 / 0.278 | 2.286 | 2.303 | 0 | 0.73 % |
+| sf, 1.1 V, 70 C | 0.673 / 0.676 | 0.391 / 0.405 | 1.445 / 1.433 | 2.142 / 2.139 | 1.390 / 1.417 | 0.764 / 0.773 | 0.454 / 0.473 | 0.555 / 0.560 | 4.525 | 4.552 | 1 | 1.13 % |
+| fs, 1.1 V, 70 C | 0.597 / 0.577 | 0.498 / 0.526 | 2.365 / 2.284 | 1.408 / 1.353 | 1.486 / 1.490 | 0.832 / 0.848 | 0.367 / 0.371 | 0.557 / 0.531 | 5.314 | 5.248 | 0 | 1.49 % |
 
-In the model and on the transistors the read of 1 is the slower read at
-every corner, so the model and transistor columns are reads of 1.
+The other read, model over transistors: tt 3.402 / 3.421 ns (read of 1), ss
+8.356 / 8.354 ns (read of 0), ff 1.868 / 1.874 ns (read of 1), sf 4.353 /
+4.403 ns (read of 0), fs 3.892 / 3.835 ns (read of 1).
 
-CPU time of one corner (user and system time of `signoff sim`, from
-`/usr/bin/time -v`): tt 157 s, ss 140 s, ff 160 s, sf 152 s, fs 155 s. The
-four stage decks take 18 to 25 s of it, the whole-macro read the rest. One
-run holds 3.2 GB.
+The read path was changed for the read of 1 at ss (doc/failures.md, "Read
+of 1 after a read of 0 over its limit at ss"). The tristate buffer's
+threshold is now lower, so the read of 0 is the slower read at tt, ff and fs,
+where RBL rises faster against its fall than at ss.
 
-## The read of 1 at ss misses 10 ns
-
-At ss, 1.1 V, 0 C the read of 1111 that follows a read of 0000 in the same
-column takes 13.83 ns on the transistors and 13.77 ns in the model. RBL15
-rises at about 0.1 V/ns through the read port's pMOS devices, which gives
-5.9 ns from RWLB to RBL, and the tristate buffer then needs 3.8 ns on that
-slope. The read_access bench reports 8.84 ns (read of 1 8.67 ns) because its
-first read starts with RBL15 at 0.53 V after the `uic` start, not at 0.
-
-The row `model_read_access` (the model's read access at ss, at most 10 ns, as
-the transistors' row) therefore fails on the clean design, and it stands on
-signoff/pending. The read path has not been changed here.
+These runs were not timed. On commit b72a8c3, before the change, one corner
+took 140 to 160 s of CPU time (user and system time of `signoff sim`, from
+`/usr/bin/time -v`), of which the four stage decks took 18 to 25 s, and one
+run held 3.2 GB.
 
 ## Planted fault
 
 tests/faults/tsb_pullup_hvt.patch (the enable pMOS of the tristate buffer's
 pull-up stack drawn as high-Vt) is aimed at `spec:model_read_access` too. It
-was applied to a copy of the project and the bench run at ss with
-`signoff sim`:
+was applied to a copy of the project at commit 52da563 and the bench run at
+ss with `signoff sim`:
 
 | | model | transistors | T_TSB1 deck / transistors | T_OUT1 deck / transistors |
 |---|---|---|---|---|
-| clean | 13.774 ns | 13.831 ns | 3.798 / 3.794 ns | 1.615 / 1.642 ns |
-| with the patch | 21.805 ns | 21.816 ns | 8.569 / 8.545 ns | 4.876 / 4.874 ns |
+| clean | 9.006 ns | 9.015 ns | 2.227 / 2.234 ns | 0.937 / 0.926 ns |
+| with the patch | 13.104 ns | 13.110 ns | 4.713 / 4.713 ns | 2.549 / 2.541 ns |
 
-The model's figure rises by 8.0 ns and stays within 0.33 % of the
-transistors. Because the row already fails without the patch, signoff's
-faults check cannot count the fault as caught until the read of 1 at ss is
-under 10 ns. The faults check itself was not run.
+The model's figure rises by 4.1 ns, over the row's 10 ns, and stays within
+0.05 % of the transistors. read_access on the same copy gives 13.12 ns. The
+faults check of `signoff run` itself was not run.
