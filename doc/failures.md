@@ -56,8 +56,8 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 - Seen in: the model bench at ss, 1.1 V, 0 C (runs/model_tacc.md), which reads the far word once before its measured reads. A read of 1 that follows a read of 0 in the same column took 13.83 ns on the transistors. read_access gave 8.84 ns only because its first read started with RBL15 at 0.53 V after the `uic` start. Once its case reads the word first (tools/stimulus.py), `signoff sim signoff/inibit.toml read_access --corner ss` on commit 2b702e6 gave 13.84 ns for the read of 1 and 8.84 ns for the read of 0.
 - Cause: the pMOS devices at ss and 0 C. A standard-Vt pMOS gives 19.8 uA/um at 1.1 V and L = 0.15 um, and 10.8 uA/um at L = 0.18 um, against 83 uA/um for the nMOS (one-device DC runs, not committed). A scratch deck of the read path (far row driver, a column of 16 extracted pairs, the bit's four tristate buffers, dout and the Q load, not committed) showed the cell driving about 5 uA into RBL. RBL holds 55 fF (1 uA injected into a column with every read port closed: 46 fF from the 16 cells' wire and junctions, 8.4 fF from the buffer input and its wire estimate), so it rose at 0.09 V/ns. The read port's inverter pMOS held rbi near 0.98 V, and the gate pMOS conducts only with its source that high. The buffer's NAND then tripped at 0.70 V on that slope (0.62 V static), its standard-Vt pull-up stack took 2.1 ns to lift DL, and dout took 1.6 ns more.
-- Levers in the scratch deck, RDEN rise to Q for the read of 1 / read of 0 (12.31 / 7.34 ns before): a lower buffer threshold alone 11.91 / 7.90 ns, a low-Vt buffer pull-up stack 10.27 / 7.81 ns, every periphery change together 9.20 / 7.19 ns (about 10.7 ns from CLK). The periphery alone could not reach 10 ns, so the cell changed too. In the cell, a 2 um inverter pMOS cut RBL's 50% time from 5.94 to 4.36 ns. A wider or low-Vt gate nMOS gained at most 0.5 ns. A low-Vt gate pMOS (4.06 ns) and an inverter pMOS at L = 0.15 um were not used, since they leak 196 nA/um and 7.6 nA/um from VDDA at ff, 1.3 V, 70 C against 0.44 nA/um at L = 0.18 um.
+- Levers in the scratch deck, RDEN rise to Q for the read of 1 / read of 0 (12.31 / 7.34 ns before): a lower buffer threshold alone 11.91 / 7.90 ns, a low-Vt buffer pull-up stack 10.27 / 7.81 ns, every periphery change together 9.20 / 7.19 ns (about 10.7 ns from CLK). The periphery alone could not reach 10 ns, so the cell changed too. In the cell, a 2 um inverter pMOS cut the time from RWLB to RBL at half VDD from 5.94 to 4.36 ns (4.52 ns on the redrawn pair in attempt 1). A wider or low-Vt gate nMOS gained at most 0.5 ns. A low-Vt gate pMOS (4.06 ns) and an inverter pMOS at L = 0.15 um were not used, because the VDDA leakage row would carry their off current: 196 nA/um (low-Vt, L = 0.35 um) and 7.6 nA/um (standard-Vt, L = 0.15 um) against 0.44 nA/um at L = 0.18 um (one-device DC runs at ff, 1.3 V, 70 C).
 - Attempt 1, the inverter pMOS at W = 2 um in the bitcell and in the layout's SIZES (`signoff run signoff/tile.toml` passes): `signoff sim signoff/inibit.toml model --corner ss` gave 11.93 ns for the read of 1 on the transistors (11.91 ns in the model) and 8.94 ns for the read of 0.
 - Attempt 2, with a lower buffer threshold (low-Vt input pMOS at 1 um, input nMOS at 3 um), a low-Vt buffer pull-up stack, row driver nMOS at 3 um with a low-Vt RWL pull-up, and low-Vt pull-ups in dout: read_access at ss gave 8.92 ns (read of 0 8.90 ns) and the model bench 8.91 ns on both. It was not kept. The planted fault (the stack's enable pMOS drawn high-Vt) then left DL at 0.06 V against the keeper in the scratch deck, so the read never ended and the model would have had no figure to move. The standby bench at ff also rose to 11.9 uA from VDD and VDDA (0.86 nA a bit from VDDA), most of it in the 16 row drivers' low-Vt pull-ups.
-- Attempt 3, the fix: as attempt 2, but the buffer's enable pMOS is standard-Vt at 3 um on the rail side with the low-Vt data pMOS next to DL, the RWL pull-up is standard-Vt at 4 um, and the window gate's RDEN pull-up is low-Vt (CLK to RDEN 1.16 ns from 1.49 ns). On commit 52da563 at ss, read_access gives 9.02 ns for the read of 1 and 8.35 ns for the read of 0, and the model bench 9.01 ns in the model and 9.01 ns on the transistors. With tests/faults/tsb_pullup_hvt.patch applied to a copy, read_access at ss gives 13.12 ns.
+- Attempt 3, the fix: as attempt 2, but the buffer's enable pMOS is standard-Vt at 3 um on the rail side with the low-Vt data pMOS next to DL, the RWL pull-up is standard-Vt at 4 um, and the window gate's RDEN pull-up is low-Vt (CLK to RDEN 1.16 ns from 1.49 ns). On commit 52da563 at ss, read_access gives 9.02 ns for the read of 1 and 8.35 ns for the read of 0, and the model bench 9.006 ns in the model and 9.015 ns on the transistors. With tests/faults/tsb_pullup_hvt.patch applied to a copy, read_access at ss gives 13.12 ns.
 - Other rows on commit 52da563, each from `signoff sim signoff/inibit.toml BENCH --corner C`: standby at ff gives 0.857 nA a bit from VDDA and 3.82 uA from VDD and VDDA, against 0.822 nA and 1.67 uA on commit 2b702e6. The added VDD current is the off current of the new low-Vt pull-ups, and no row limits it. Power at tt is 25.6 uW. critical at ss, segment 1, reads and keeps every bit (0 wrong reads, 0 flips), and `signoff run signoff/tile.toml` passes. The wider inverter pMOS makes the pair 1 um taller (12.91 x 6.485 um, from 12.79 x 5.485 um).
