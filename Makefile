@@ -31,9 +31,11 @@ build: build/requirements.stamp build/inibit_ctrl.spice tile-gds
 
 # MAIN JOB
 # the whole array writes and reads a checkerboard and its inverse, four segments at tt
+# The bench also serves the 1.0 V stretch row, so the conditions are set here to run the four typical segments alone.
 typ: build
 	$(PYTHON) tools/progress.py --root build/signoff/inibit.sim.checkerboard --runs 4 --row checkerboard \
-		--figure checkerboard.errors --max 0 -- $(SIGNOFF) sim $(CONFIG) checkerboard --corner tt -j $(JOBS)
+		--figure checkerboard.errors --max 0 -- $(SIGNOFF) sim $(CONFIG) checkerboard --corner tt \
+		--at segment=1,2,3,4 --at vdd=1.2 --at temp=27 -j $(JOBS)
 
 # CELL MARGINS
 # write margin at the corner's temperature, 1.1 V and 0.9 V, with the assist and with its switches held on (assist=0)

@@ -319,7 +319,7 @@ the read path's stages. Each stage is a real parameter in ns.
 The defaults are the plan's budget. For a corner, take the stage delays that
 the model bench prints in its run (runs/model_tacc.md gives them at every
 corner) and pass them to the instance, for example
-`inibit_model #(.T_WINDOW(1.493), .T_ROW(0.939), .T_CELL1(5.928), ...) memory (...)`,
+`inibit_model #(.T_WINDOW(1.163), .T_ROW(0.521), .T_CELL1(4.158), ...) memory (...)`,
 or to a testbench's own parameters with Icarus's `-P`, as
 benches/model/model_read_tb.sv does. Compile the model with rtl/inibit_ctrl.sv,
 rtl/inibit_inlatch.sv and rtl/inibit_latchen.sv (`iverilog -g2012`).
