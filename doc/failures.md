@@ -61,4 +61,4 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Attempt 2, with a lower buffer threshold (low-Vt input pMOS at 1 um, input nMOS at 3 um), a low-Vt buffer pull-up stack, row driver nMOS at 3 um with a low-Vt RWL pull-up, and low-Vt pull-ups in dout: read_access at ss gave 8.92 ns (read of 0 8.90 ns) and the model bench 8.91 ns on both. It was not kept. The planted fault (the stack's enable pMOS drawn high-Vt) then left DL at 0.06 V against the keeper in the scratch deck, so the read never ended and the model would have had no figure to move. The standby bench at ff also rose to 11.9 uA from VDD and VDDA (0.86 nA a bit from VDDA), most of it in the 16 row drivers' low-Vt pull-ups.
 - Attempt 3, the fix: as attempt 2, but the buffer's enable pMOS is standard-Vt at 3 um on the rail side with the low-Vt data pMOS next to DL, the RWL pull-up is standard-Vt at 4 um, and the window gate's RDEN pull-up is low-Vt (CLK to RDEN 1.16 ns from 1.49 ns). On commit 52da563 at ss, read_access gives 9.02 ns for the read of 1 and 8.35 ns for the read of 0, and the model bench 9.006 ns in the model and 9.015 ns on the transistors. With tests/faults/tsb_pullup_hvt.patch applied to a copy, read_access at ss gives 13.12 ns.
 - Other rows on commit 52da563, each from `signoff sim signoff/inibit.toml BENCH --corner C`: standby at ff gives 0.857 nA a bit from VDDA and 3.82 uA from VDD and VDDA, against 0.822 nA and 1.67 uA on commit 2b702e6. The added VDD current is the off current of the new low-Vt pull-ups, and no row limits it. Power at tt is 25.6 uW. critical at ss, segment 1, reads and keeps every bit (0 wrong reads, 0 flips), and `signoff run signoff/tile.toml` passes. The wider inverter pMOS makes the pair 1 um taller (12.91 x 6.485 um, from 12.79 x 5.485 um).
-- The write margin fell a little with the redrawn pair. The wider inverter pMOS adds gate load on QB, but the cause was not isolated. `signoff sim signoff/inibit.toml write_margin --corner sf,fs -j 2` gives 217.0 and 397.5 mV at sf, 0 and 70 C, and 242.8 and 287.9 mV at fs, against 232.0, 406.1, 251.4 and 298.6 mV on commit 2b702e6 (same command on a copy). The rail sag stays between 171 and 204 mV. The mismatch runs of the write margin were not repeated.
+- The write margin fell a little with the redrawn pair. The wider inverter pMOS adds gate load on QB, but the cause was not isolated. `signoff sim signoff/inibit.toml write_margin --corner sf,fs -j 2` gives 217.0 and 397.5 mV at sf, 0 and 70 C, and 242.8 and 287.9 mV at fs, against 232.0, 406.1, 251.4 and 298.6 mV on commit 2b702e6 (same command on a copy). The rail sag stays between 171 and 204 mV. `signoff sim signoff/inibit.toml hold_colhalf --corner sf,fs -j 3` gives a column-half hold margin of 150.0 mV (mean - 3 sigma over 50 samples, sf) at worst. The mismatch runs of the write margin were not repeated.
