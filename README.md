@@ -73,9 +73,20 @@ schematic". Rows marked not measured are parts not built yet.
 
 ## Use
 
-`make typ` runs the main job: the whole array writes and reads a checkerboard
-and its inverse at 25 MHz, 1.2 V, 27 C, and prints its error count and verdict.
-`make test` runs the tests, as CI does.
+Two commands do all the set-up on a machine with the tools and the kit. Each
+first installs the Python packages of requirements.txt (the file CI uses too),
+and a missing tool or kit stops it with one line naming what is missing.
+
+- `make typ` runs the main job: the whole array writes and reads a checkerboard
+  and its inverse at 25 MHz, 1.2 V, 27 C, in four segments at once. It prints
+  the state of the runs every half minute and ends with the error count and
+  PASS or FAIL. On a clean clone with an empty HOME it took 515 s on 8 cores
+  and 32 CPU-minutes (commit 405b4b2), and its last line was
+  `typ: checkerboard.errors = 0 (at most 0) in 4 of 4 runs (...): PASS`.
+  signoff's own lines above it also print the 1.0 V stretch row, which here is
+  judged at the typical conditions that make typ sets, not at 1.0 V.
+- `make test` runs the tests, as CI does: pytest, the controller's flow, then
+  `signoff run` on signoff/tile.toml and signoff/inibit.toml.
 
 Other targets:
 
@@ -89,6 +100,7 @@ Other targets:
 | `make logic` | the self-checking bench of the real-number model (rtl/inibit_model.sv) with the budget delays and with unequal delays for 0 and 1, and the reset test on the controller's RTL and on its mapped netlist, in Icarus; prints `logic.failures` |
 | `make flow` | places and routes the controller through OpenROAD-flow-scripts (`$FLOW_HOME`), prints its slack and violations, and writes the routed netlist that setup_hold simulates (build/inibit_ctrl_routed.spice); `make test` and `make crossings` run it first |
 | `make model` | a million seeded random cycles through the model against the bench's reference memory, result written to runs/model_soak.md |
+| `make plots` | runs the benches behind the datasheet's plots (butterflies at sf, the write trip at fs with and without the assist, a read at ss) and redraws doc/*.png |
 
 The project needs `signoff`, the sign-off command of this workplace, with
 ngspice 45, Yosys with read_slang, Icarus Verilog 13 (`make logic`, `make model`), the sky130A kit under `$PDK_ROOT`, OpenROAD
