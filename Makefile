@@ -72,7 +72,9 @@ crossings: build flow
 PLOT_RUNS := build/signoff/inibit.sim
 plots: build
 	$(SIGNOFF) sim $(CONFIG) hold_colhalf --corner sf --samples 0
-	$(SIGNOFF) sim $(CONFIG) write_margin --corner fs --at assist=1,0 --at temp=0 -j 2
+	@# With the switches held on, the sag row misses by design, so this status is not used. The plot
+	@# script stops on any missing run file.
+	-$(SIGNOFF) sim $(CONFIG) write_margin --corner fs --at assist=1,0 --at temp=0 -j 2
 	$(SIGNOFF) sim $(CONFIG) read_access --corner ss
 	$(PYTHON) tools/plot_datasheet.py --out doc \
 		--hold $(PLOT_RUNS).hold_colhalf/spec/hold_colhalf/sf --hold-label "sf, 1.1 V, 70 C" \

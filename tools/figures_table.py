@@ -10,7 +10,7 @@ SOURCES = {
     "model": "model (stage delays from block runs at the corner)",
     "logic": "Icarus, RTL and mapped controller",
     "flow": "OpenROAD, routed controller",
-    "standby": "transistors, extracted core, schematic periphery",
+    "setup_hold": "transistors, extracted core, schematic periphery, routed controller",
 }
 TRANSISTORS = "transistors, extracted core, schematic periphery"
 

@@ -41,35 +41,37 @@ Dropped-VDD Read for Power Reduction" (IEEE Transactions on VLSI Systems,
 ## Results
 
 The table below is spec/table.md of the `signoff run` made by `.ci/run` on a
-clean clone of commit bf4c9cc on 2026-12-24 (SIGNOFF OPEN, every failed row on
-`signoff/pending`). The pair and the generator, the drawn core, are simulated
-from their extracted netlists in every bench; the periphery is still schematic
-with estimated wire loads, which is why signoff marks each figure "on the
-schematic". Rows marked not measured are parts not built yet.
+clean clone of commit 0a5bb88 on 2026-12-24, with an empty HOME. Both
+configurations ended SIGNOFF PASS, and signoff/pending is empty. The pair and
+the generator, the drawn core, are simulated from their extracted netlists in
+every bench; the periphery is still schematic with estimated wire loads, which
+is why signoff marks each transistor figure "on the schematic". doc/figures.md
+gives every figure of the run by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Selected-cell write margin, sf 1.1 V, 0 and 70 C, extracted core (both kit skew corners) | at least 120 | 232.03 | mV | sf temp=0 | 232.03 | 406.06 | met on the schematic |
-| Column-half-selected hold margin with the write's rail drop, fs 1.1 V 70 C, mean - 3 sigma over mismatch (both kit skew corners) | at least 100 | 142.54 | mV | sf, 3sigma of 50 samples | 142.54 | 352.27 | met on the schematic |
-| Read access time, CLK rise to Q, ss 1.1 V 0 C, extracted core | at most 10 | 8.8405 | ns | ss | 8.8405 | 8.8405 | met on the schematic |
+| Selected-cell write margin, sf 1.1 V, 0 and 70 C, extracted core (both kit skew corners) | at least 120 | 216.99 | mV | sf temp=0 | 216.99 | 397.46 | met on the schematic |
+| Column-half-selected hold margin with the write's rail drop, fs 1.1 V 70 C, mean - 3 sigma over mismatch (both kit skew corners) | at least 100 | 149.97 | mV | sf, 3sigma of 50 samples | 149.97 | 361.58 | met on the schematic |
+| Read access time, CLK rise to Q, ss 1.1 V 0 C, extracted core | at most 10 | 9.0164 | ns | ss | 9.0164 | 9.0164 | met on the schematic |
 | Both values written and read back on every word of the critical row and column at 25 MHz: wrong bits read | at most 0 | 0 |  | tt segment=1 | 0 | 0 | met on the schematic |
 | The same run: cells outside the written word that changed state (half-select flips) | at most 0 | 0 |  | tt segment=1 | 0 | 0 | met on the schematic |
-| Standby leakage of the array supply VDDA per bit, ff 1.3 V 70 C, schematic array | at most 2 | 0.82198 | nA | ff | 0.82198 | 0.82198 | met on the schematic |
-| Power from VDD and VDDA, random reads and writes at 25 MHz, tt 1.2 V 27 C, transistors | at most 70 | 24.009 | uW | tt | 24.009 | 24.009 | met on the schematic |
-| Real-number SystemVerilog model against transistor read access time, at each corner | at most 15 |  | % |  |  |  | not measured |
+| Standby leakage of the array supply VDDA per bit, ff 1.3 V 70 C, schematic array | at most 2 | 0.85678 | nA | ff | 0.85678 | 0.85678 | met on the schematic |
+| Power from VDD and VDDA, random reads and writes at 25 MHz, tt 1.2 V 27 C, transistors | at most 70 | 25.553 | uW | tt | 25.553 | 25.553 | met on the schematic |
+| Real-number SystemVerilog model against transistor read access time, at each corner | at most 15 | 1.49 | % | fs | 0.1 | 1.49 | met on the schematic |
 | Whole array writes and reads a checkerboard and its inverse at 25 MHz, tt 1.2 V 27 C: wrong bits | at most 0 | 0 |  | tt segment=1 | 0 | 0 | met on the schematic |
-| Self-checking bench around the model, and the reset test in Icarus: failed checks and unknown outputs | at most 0 |  |  |  |  |  | not measured |
-| Controller through the kit's OpenROAD flow: worst setup slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| The same flow: worst hold slack at slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| The same flow: routing and design-rule violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Whole-array checkerboard at 1.0 V, ss, 0 C | at most 0 | 32 |  | ss segment=2 temp=0 vdd=1.0 | 0 | 32 | missed on the schematic (stretch) |
-| Selected-cell write margin at 0.9 V, tt, 27 C | at least 60 | 77.344 | mV | tt temp=27 vdd=0.9 | 77.344 | 77.344 | met on the schematic (stretch) |
+| Self-checking bench around the model, and the reset test in Icarus: failed checks and unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller through the kit's OpenROAD flow: worst setup slack at slow and fast corners, 5% derate | at least 0 | 3.1675 | ns | tt | 3.1675 | 3.1675 | met |
+| The same flow: worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.2225 | ns | tt | 0.2225 | 0.2225 | met |
+| The same flow: routing and design-rule violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Whole-array checkerboard at 1.0 V, ss, 0 C | at most 0 | 0 |  | ss segment=1 temp=0 vdd=1.0 | 0 | 0 | met on the schematic (stretch) |
+| Selected-cell write margin at 0.9 V, tt, 27 C | at least 60 | 66.797 | mV | tt temp=27 vdd=0.9 | 66.797 | 66.797 | met on the schematic (stretch) |
 | Setup 10 ns and hold 2 ns on A, D, CEN and WEN at 25 MHz: wrong bits read or written, and flips | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Standby run, each of all 0, all 1 and checkerboard: cells that changed state | at most 0 | 0 |  | ff | 0 | 0 | met on the schematic |
 | Read access run: wrong bits written or read, and flips | at most 0 | 0 |  | ss | 0 | 0 | met on the schematic |
 | Power run of random reads and writes: wrong bits written or read, and flips | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | The same setup and hold at ss, 1.0 V, 0 C, where the checkerboard's stretch row runs | at most 0 | 0 |  | ss temp=0 vdd=1.0 | 0 | 0 | met on the schematic |
-| Rail sag of the differential-VDD assist in a write of each value, 1.1 V, 0 and 70 C (both kit skew corners) | at least 100, at most 250 | 221.09 | mV | sf temp=70 | 177.55 | 221.09 | met on the schematic |
+| Read access time of the real-number model, CLK rise to Q, ss 1.1 V 0 C, parameterised from block runs | at most 10 | 9.006 | ns | ss | 9.006 | 9.006 | met on the schematic |
+| Rail sag of the differential-VDD assist in a write of each value, 1.1 V, 0 and 70 C (both kit skew corners) | at least 100, at most 250 | 203.7 | mV | sf temp=70 | 171.05 | 203.7 | met on the schematic |
 
 ## Use
 
@@ -111,11 +113,13 @@ off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
 
 A whole-macro ngspice run holds about 3.3 GB, so `make test` runs as many at a
 time as there are cores or 3.6 GB of available memory, whichever is fewer
-(`JOBS`), and prints the CPU time of each bench at the end. That CI run took 2039 s on 8 cores with six
-runs at a time and 176 CPU-minutes in all, 173 of them in signoff (checkerboard
-71, critical 57, hold_colhalf 18, setup_hold 11, the rest under 6 each).
-That run predates the flow, which `make test` now runs first, alone, in about
-140 s of CPU on one core (runs/flow.md).
+(`JOBS`), and prints the CPU time of each bench at the end. The CI run above
+took 2340 s on 8 cores with six runs at a time and 194.9 CPU-minutes in all
+(bash's `times` over everything `.ci/run` started). Of these, signoff's runs
+took 188.2 (checkerboard 64.9 with its 1.0 V stretch segments, critical 49.7,
+hold_colhalf 24.9, model 14.5, setup_hold 12.3, power 6.7, write_margin 4.0,
+the four faults 7.7, the rest under 3 each), the controller's flow 2.4 before
+them, and pytest, synthesis and the drawing the rest.
 
 ## Layout of the repository
 

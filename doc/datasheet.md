@@ -83,7 +83,7 @@ kit's latches, whose pull-ups are high-Vt devices, missed the low phase at
 | clock period, low and high phase | 40 ns, 20 ns each | specification |
 | input setup to CLK rise (A, D, CEN, WEN) | 10 ns | setup_hold bench at every corner, inputs valid only from 10 ns before to 2 ns after the rise and inverted outside |
 | input hold after CLK rise | 2 ns | the same bench |
-| read access, CLK rise to Q | 9.02 ns at ss, 1.1 V, 0 C, a read of 1 after a read of 0 (at most 10 ns); every corner in runs/model_tacc.md | read_access and model benches at ss on commit 52da563 |
+| read access, CLK rise to Q | 9.02 ns at ss, 1.1 V, 0 C, a read of 1 after a read of 0 (at most 10 ns); every corner under Figures | read_access and model benches in the CI run on 0a5bb88 |
 | Q after a read | held until the next read; writes and deselected cycles leave it | dout keeper |
 | CEN around RSTN release | high from the release through the first CLK rise after it | controller design |
 
@@ -180,28 +180,46 @@ half-selected cell on a weak pull-up at sf. Every skew row runs at both.
 
 ## Figures
 
-From the `signoff run` of CI on commit bf4c9cc (2026-12-24), the run the
-README's table names. The pair and generator are extracted, the periphery is
-schematic with estimated wire loads.
+From the `signoff run` of CI (`.ci/run` on a clean clone of commit 0a5bb88,
+2026-12-24, SIGNOFF PASS). Every transistor bench simulates the extracted pair
+and generator with the periphery as schematic with estimated wire loads, which
+is why signoff marks its figures "on the schematic". doc/figures.md lists
+every figure of that run by row and corner, with what it was simulated on.
 
-| figure | value | condition | limit |
-|---|---|---|---|
-| read access, CLK rise to Q | 8.84 ns (read of 0; read of 1 8.67 ns) | ss, 1.1 V, 0 C, far word (15, 3) | at most 10 ns |
-| write margin, low write bitline level | 251 mV at 0 C, 299 mV at 70 C | fs (slow nMOS, fast pMOS), 1.1 V | at least 120 mV |
-| write margin | 232 mV at 0 C, 406 mV at 70 C | sf (fast nMOS, slow pMOS), 1.1 V | at least 120 mV |
-| rail sag of a write | 178 to 221 mV | sf and fs, 1.1 V, 0 and 70 C | 100 to 250 mV (project row) |
-| column-half-selected hold margin, mean - 3 sigma over 50 samples | 143 mV at sf, 204 mV at fs | 1.1 V, 70 C | at least 100 mV |
-| critical row and column | 0 wrong reads, 0 flips | every corner | 0 |
-| setup 10 ns, hold 2 ns | 0 errors | every corner, and ss at 1.0 V, 0 C | 0 |
-| checkerboard and inverse | 0 errors | tt, 1.2 V, 27 C | 0 |
-| standby leakage of VDDA | 0.82 nA a bit | ff, 1.3 V, 70 C | at most 2 nA |
-| power, random reads and writes | 24.0 uW | tt, 1.2 V, 27 C, 25 MHz | at most 70 uW |
-| checkerboard at 1.0 V (stretch) | 0, 32, 0 and 28 errors in the four segments, unmet | ss, 1.0 V, 0 C | 0 |
-| write margin at 0.9 V (stretch) | 77 mV | tt, 0.9 V, 27 C | at least 60 mV |
+| figure | value | condition | limit | simulated on |
+|---|---|---|---|---|
+| read access, CLK rise to Q | 9.02 ns (read of 1 after a read of 0; read of 0 8.35 ns) | ss, 1.1 V, 0 C, far word (15, 3) | at most 10 ns | transistors |
+| read access of the model | 9.01 ns | ss, 1.1 V, 0 C | at most 10 ns (project row) | model |
+| model against transistors, read access | 0.87, 0.10, 0.73, 1.13 and 1.49 % | tt, ss, ff, sf, fs | at most 15 % | model and transistors |
+| write margin, low write bitline level | 243 mV at 0 C, 288 mV at 70 C | fs (slow nMOS, fast pMOS), 1.1 V | at least 120 mV | transistors |
+| write margin | 217 mV at 0 C, 397 mV at 70 C | sf (fast nMOS, slow pMOS), 1.1 V | at least 120 mV | transistors |
+| rail sag of a write | 171 to 204 mV | sf and fs, 1.1 V, 0 and 70 C | 100 to 250 mV (project row) | transistors |
+| column-half-selected hold margin, mean - 3 sigma over 50 samples | 150 mV at sf, 216 mV at fs | 1.1 V, 70 C | at least 100 mV | transistors |
+| critical row and column | 0 wrong reads, 0 flips | every corner, two segments each | 0 | transistors |
+| setup 10 ns, hold 2 ns, routed controller | 0 errors | every corner, and ss at 1.0 V, 0 C | 0 (project rows) | transistors |
+| checkerboard and inverse | 0 errors | tt, 1.2 V, 27 C | 0 | transistors |
+| standby leakage of VDDA | 0.86 nA a bit | ff, 1.3 V, 70 C | at most 2 nA | transistors |
+| power, random reads and writes | 25.6 uW | tt, 1.2 V, 27 C, 25 MHz | at most 70 uW | transistors |
+| logic bench and reset test | 0 failures | Icarus, RTL and mapped controller | 0 | logic |
+| controller flow | setup slack 3.17 ns, hold slack 0.22 ns, 0 violations | kit Liberty, ss 1.28 V and ff 1.95 V, -40 C, 5% derate | at least 0, at least 0, 0 | routed controller |
+| checkerboard at 1.0 V (stretch) | 0 errors in all four segments | ss, 1.0 V, 0 C | 0 | transistors |
+| write margin at 0.9 V (stretch) | 67 mV | tt, 0.9 V, 27 C | at least 60 mV | transistors |
 
-The 1.0 V checkerboard now fails only in its read segments, where reads of 1
-come too late for the sample. Its write segments pass since the hand-written
-input latches.
+The read access at every corner comes from the model bench of the same run,
+which measures each stage of the read path and reads the far word on the
+whole macro after a read of the other value (runs/model_tacc.md has the
+stages):
+
+| corner | transistors, read of 1 | transistors, read of 0 | model, slower read | error |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 3.42 ns | 3.69 ns | 3.66 ns | 0.87 % |
+| ss, 1.1 V, 0 C | 9.01 ns | 8.35 ns | 9.01 ns | 0.10 % |
+| ff, 1.3 V, 70 C | 1.87 ns | 2.30 ns | 2.29 ns | 0.73 % |
+| sf, 1.1 V, 70 C | 4.55 ns | 4.40 ns | 4.53 ns | 1.13 % |
+| fs, 1.1 V, 70 C | 3.83 ns | 5.25 ns | 5.31 ns | 1.49 % |
+
+The 1.0 V checkerboard passes since the read path was made faster for the
+read access at ss (doc/failures.md).
 
 ## Write margin and the assist
 
@@ -213,6 +231,11 @@ ground), on the extracted core without mismatch, worst corner first (runs of
 `signoff sim ... write_margin --at assist=1,0 --at vdd=1.1,0.9`, runs/assist.md).
 Figures are writing 0 / writing 1 in mV, and the rail sag of a write at full
 swing in mV.
+
+The table below was made on the cell before its read port was widened for
+the read access (the pair of commit 287830f). The present cell writes 9 to
+15 mV worse at sf and fs at 1.1 V (Figures above); the table was not run
+again.
 
 | corner | temp (C) | 1.1 V, assist | 1.1 V, held on | sag at 1.1 V | 0.9 V, assist | 0.9 V, held on | sag at 0.9 V |
 |---|---|---|---|---|---|---|---|
@@ -238,13 +261,16 @@ held 1 read 0.74 V 7 ns after the window and no cell flipped in any run.
 
 ## Mismatch
 
-- Column-half hold, 50 fixed-seed samples in CI: at sf (fast nMOS, slow pMOS)
-  mean 217 mV and sigma 25 mV, mean - 3 sigma 143 mV; at fs mean 278 mV,
-  mean - 3 sigma 204 mV. No sample flipped.
+- Column-half hold, 50 fixed-seed samples in the CI run on 0a5bb88: at sf
+  (fast nMOS, slow pMOS) mean 226 mV and sigma 25 mV, mean - 3 sigma 150 mV;
+  at fs mean 289 mV, mean - 3 sigma 216 mV.
 - Write margin at fs, 1.1 V: 50 samples at 0 and 70 C on the extracted core by
   `make mc CORNER=fs SAMPLES=50` (runs/mc_fs.md), and 150 samples at 0 C on the
   schematic before the core was drawn (runs/mc_write_fs.md: mean 243.6 mV,
   sigma 36.6 mV, mean - 3 sigma 133.8 mV, lowest 146.1 mV).
+- Both write margin runs predate the wider read port of the present cell,
+  which lowered the nominal write margin by 9 to 15 mV at sf and fs. They were
+  not run again, so the mean - 3 sigma at fs may now lie near 120 mV.
 - The 200 samples at fs and 100 at sf that were planned were not run.
 
 ## Floorplan

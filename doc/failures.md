@@ -45,6 +45,9 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Cause: the lock's whole-macro rows cost about 990 cycles of a 4,800-device netlist with 23,500 equations, and each cycle costs 8 to 10 s of one core in device evaluation at the switching edges, whatever the step limit. The critical bench also toggled every input three times a cycle for its setup and hold test (15 s a cycle), and hold_colhalf swept its butterflies as DC sweeps that solved the whole column at every point.
 - Fix: the setup and hold test is a short bench of its own (setup_hold), so critical runs at the checkerboard's cost. The pattern decks use the trapezoidal method and a 2 ns step limit (24% less analysis time, the same states at ss, runs/simulator_settings.md). hold_colhalf sweeps its butterflies as 10 ms ramps, 13 s a sample instead of 28 to 35 s. make test prints each bench's CPU time, sampled from /proc during the run, and JOBS follows the cores and the available memory.
 - Result: the CI run on commit bf4c9cc took 2039 s on 8 cores and 176 CPU-minutes in all (checkerboard 71, critical 57, hold_colhalf 18, setup_hold 11). That is inside the 180 CPU-minutes planned for this part, but the model, logic and flow still have about 24 CPU-minutes to share, and the lock's whole-macro cycles alone cost some 140.
+- Seen again: the CI run on commit 92e5de3, with the drawn core extracted in every bench, took 212 CPU-minutes (checkerboard 88, critical 69), over the 180 planned before the model, logic and flow. A cycle of the extracted macro cost about 9 s alone and 10 to 11 s beside five other runs.
+- Fix: device bypass in every whole-macro deck with the trapezoidal method, and a truncation error factor of 15 in the two pattern decks, which judge states only. Both were compared with the landed settings on the same decks (runs/simulator_settings.md): bypass changed no state and moved read access by 0.4 ps, and the looser factor left every state at every check within 1.9 mV.
+- Result: the CI run on commit 0a5bb88, with the model, logic and flow added, took 2340 s on 8 cores and 194.9 CPU-minutes in all (checkerboard 64.9, critical 49.7, hold_colhalf 24.9, model 14.5, setup_hold 12.3, flow 2.4). That is inside the 200 CPU-minutes, with 5 to spare, and about 39 minutes on 8 cores against the 30 aimed at.
 
 ## Read access over its limit on the extracted core
 
