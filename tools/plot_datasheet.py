@@ -98,7 +98,7 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     butterflies(args.hold, args.out / "butterfly.png", args.hold_label)
     write_trip(args.assist, args.held, args.out / "write_trip.png", args.write_label, args.vdd)
-    read_wave(args.read, args.out / "read.png", args.read_label, 120e-9, 270e-9)
+    read_wave(args.read, args.out / "read.png", args.read_label, 160e-9, 310e-9)
     return 0
 
 
