@@ -221,6 +221,31 @@ stages):
 The 1.0 V checkerboard passes since the read path was made faster for the
 read access at ss (doc/failures.md).
 
+## Plots
+
+`make plots` runs the three benches behind these plots and draws them with
+tools/plot_datasheet.py. The ones below were made on commit 96f3d59.
+
+![Butterflies of a column-half-selected cell on the sagged rail, sf](butterfly.png)
+
+The column-half-selected cell (CWL on, WWL off) at sf, 1.1 V, 70 C, its worst
+corner, with one of its rails at the sag that a real write of the column
+leaves (hold_colhalf, nominal sample). The largest squares in the lobes give
+its hold margin.
+
+![Write trip of the selected cell with and without the assist, fs](write_trip.png)
+
+The selected cell at fs, 1.1 V, 0 C, its worst write corner: the written node
+at the end of the window against the level of the low write bitline, with the
+assist and with its switches held on (write_margin with assist = 1 and 0). The
+highest level that still writes is the write margin.
+
+![Reads of 1111 and 0000 at the far word, ss](read.png)
+
+Reads of 1111 and then 0000 at the far word (15, 3) at ss, 1.1 V, 0 C, each
+after a read of the other value (read_access). Q follows 9.0 ns and 8.4 ns
+after CLK rise.
+
 ## Write margin and the assist
 
 The write margin is the highest level of the low write bitline at which the
