@@ -20,7 +20,7 @@ Dropped-VDD Read for Power Reduction" (IEEE Transactions on VLSI Systems,
         |                              |
  +------v-------+ AQ DQ RD WR    +-----v-------+ RDEN, WREN
  | inibit_ctrl  |--------------->| wingate     |-------------------+
- | hand latches |<---------------| hand-drawn  | from CLK rise     |
+ | hand latches |<---------------| hand SPICE  | from CLK rise     |
  +------+-------+ RDEN WREN back +-------------+                   |
         | AQ                                                       |
  +------v------+ RWL RWLB WWL +--------------------------------+    |

@@ -21,7 +21,7 @@ that a write must overcome.
         |                              |
  +------v-------+ AQ DQ RD WR    +-----v-------+ RDEN, WREN
  | inibit_ctrl  |--------------->| wingate     |-------------------+
- | hand latches |<---------------| hand-drawn  | from CLK rise     |
+ | hand latches |<---------------| hand SPICE  | from CLK rise     |
  +------+-------+ RDEN WREN back +-------------+                   |
         | AQ                                                       |
  +------v------+ RWL RWLB WWL +--------------------------------+    |
@@ -307,7 +307,7 @@ VDDA and VSS on rings.
 ```
         +-------------+----------------------------------------+
         |             |  array: 16 rows x 8 inibit_pair        |
-        |  predec x3  |  (16 x 16 cells, 102.3 um x 87.8 um)   |
+        |  predec x3  |  (16 x 16 cells, 103.3 um x 103.8 um)  |
         |  rowdrv x16 |  RWL, RWLB, WWL run along the rows     |
         |             |  RBL, VDDM1, VDDM2, CWL up the columns |
         |             +----------------------------------------+
@@ -346,7 +346,7 @@ the pair's density, so it is marked as estimated.
 |---|---|---|
 | array, 16 rows of 8 pairs | 8 x 12.91 um by 16 x 6.485 um, drawn pair | 10,716 |
 | generators, 16 | 16 x 6.455 um by 14.245 um, drawn generator | 1,471 |
-| periphery (estimated) | 988 hand-drawn devices at the generator's 5.1 um2 a device, three kit cells, and 30% for wiring | 6,500 |
+| periphery (estimated) | the 988 devices of the hand-written periphery at the generator's 5.1 um2 a device, the controller's kit cells, and 30% for wiring | 6,500 |
 | macro (estimated) | | about 18,700 (73 um2 a bit) |
 
 ## Using the model and the SPICE views
