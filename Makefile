@@ -50,13 +50,14 @@ margins: build
 	$(SIGNOFF) sim $(CONFIG) hold_colhalf margins --corner $(CORNER) --samples 0
 	$(SIGNOFF) sim $(CONFIG) write_margin --corner $(CORNER) --samples 0 --at assist=1,0 --at vdd=1.1,0.9 --at temp=$(TEMP) -j 3
 
-# Mismatch runs write their table into runs/, which is committed with the results.
+# Mismatch runs write their table into runs/, which is committed with the results. runs/mc.toml adds
+# the sampled rows, since the project's configuration samples only the column-half hold.
 mc: build
 	mkdir -p runs
-	$(SIGNOFF) sim $(CONFIG) write_margin hold_colhalf margins --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
+	$(SIGNOFF) sim runs/mc.toml write_margin hold_colhalf margins --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
 		| tee runs/mc_$(CORNER).log; status=$${PIPESTATUS[0]}; \
 	{ echo "Written by make mc CORNER=$(CORNER) SAMPLES=$(SAMPLES) from the table of signoff sim; the per-bench spread is in runs/mc_$(CORNER).log."; echo; \
-	cat build/signoff/inibit.sim.write_margin+hold_colhalf+margins/spec/table.md; } > runs/mc_$(CORNER).md; exit $$status
+	cat build/signoff/mc.sim.write_margin+hold_colhalf+margins/spec/table.md; } > runs/mc_$(CORNER).md; exit $$status
 
 # CROSSINGS
 # each block's shortest bench once at the crossings of the supply and temperature ranges

@@ -118,8 +118,8 @@ R5 to R9 changed the plan.
    * - R1
      - write_margin at fs, 1.1 V (slow nMOS, fast pMOS) gave 193 and 206 mV against 305 and 389 mV at sf, and its lowest of 200 mismatch samples was 101 mV. The first cut never held fs to the row.
      - serious
-     - The hvt pull-ups go to L = 0.25 um, the row write access devices to W = 1 um and the generator's keepers to L = 4 um. On the extracted core fs gives 251 and 299 mV at 0 and 70 C (198 and 202 mV on the schematic with the switches held on), and a project row holds the rail sag inside the plan's band. The column-half hold at sf, where the pull-up is slow, is the margin that paid for it.
-     - write_margin and rail_sag at sf and fs, 0 and 70 C; make margins (with and without the assist); make mc (runs/)
+     - The hvt pull-ups go to L = 0.25 um, the row write access devices to W = 1 um and the generator's keepers to L = 4 um. On the extracted core fs gives 251 and 299 mV at 0 and 70 C (198 and 202 mV on the schematic with the switches held on), and a project row holds the rail sag inside the plan's band. The column-half hold at sf, where the pull-up is slow, is the margin that paid for it. After the read port was widened for the read access (M1), 50 samples at fs, 0 C give mean - 3 sigma 119.5 mV, just under the 120 mV aimed at (lowest sample 137.5 mV; runs/mc_fs.md), which stays on signoff/pending.
+     - write_margin and rail_sag at sf and fs, 0 and 70 C; make margins (with and without the assist); make mc (runs/mc_fs.md)
    * - R2
      - The checkerboard at ss, 1.0 V, 0 C failed with 144 to 176 errors a segment. The kit latches (high-Vt pull-ups) behind a nor3_4 enable left AQ0 rising 6.5 ns after CLK rise, so CWL opened on the old column select.
      - serious for the stretch row

@@ -289,13 +289,18 @@ held 1 read 0.74 V 7 ns after the window and no cell flipped in any run.
 - Column-half hold, 50 fixed-seed samples in the CI run on 0a5bb88: at sf
   (fast nMOS, slow pMOS) mean 226 mV and sigma 25 mV, mean - 3 sigma 150 mV;
   at fs mean 289 mV, mean - 3 sigma 216 mV.
-- Write margin at fs, 1.1 V: 50 samples at 0 and 70 C on the extracted core by
-  `make mc CORNER=fs SAMPLES=50` (runs/mc_fs.md), and 150 samples at 0 C on the
-  schematic before the core was drawn (runs/mc_write_fs.md: mean 243.6 mV,
-  sigma 36.6 mV, mean - 3 sigma 133.8 mV, lowest 146.1 mV).
-- Both write margin runs predate the wider read port of the present cell,
-  which lowered the nominal write margin by 9 to 15 mV at sf and fs. They were
-  not run again, so the mean - 3 sigma at fs may now lie near 120 mV.
+- Write margin at fs, 1.1 V, 50 fixed-seed samples on the present cell by
+  `make mc CORNER=fs SAMPLES=50` with the sampled rows of runs/mc.toml
+  (runs/mc_fs.md): at 0 C mean 234.5 mV, sigma 38.3 mV, mean -
+  3 sigma 119.5 mV, lowest sample 137.5 mV; at 70 C mean 280.7 mV, mean -
+  3 sigma 161.7 mV. The 0 C figure is 0.5 mV under the 120 mV the design
+  aims at for mismatch (the specification's row is the nominal one, 242.8 mV
+  here), and it stands on signoff/pending. For comparison, 150 samples at 0 C
+  on the schematic, before the core was drawn and its read port widened, gave
+  mean 243.6 mV, sigma 36.6 mV, mean - 3 sigma 133.8 mV and lowest 146.1 mV
+  (runs/mc_write_fs.md).
+- Hold margins of the unselected and row-half-selected cells in the same run,
+  mean - 3 sigma: 393 mV and 396 mV.
 - The 200 samples at fs and 100 at sf that were planned were not run.
 
 ## Floorplan

@@ -72,3 +72,10 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Attempt 3, the fix: as attempt 2, but the buffer's enable pMOS is standard-Vt at 3 um on the rail side with the low-Vt data pMOS next to DL, the RWL pull-up is standard-Vt at 4 um, and the window gate's RDEN pull-up is low-Vt (CLK to RDEN 1.16 ns from 1.49 ns). On commit 52da563 at ss, read_access gives 9.02 ns for the read of 1 and 8.35 ns for the read of 0, and the model bench 9.006 ns in the model and 9.015 ns on the transistors. With tests/faults/tsb_pullup_hvt.patch applied to a copy, read_access at ss gives 13.12 ns.
 - Other rows on commit 52da563, each from `signoff sim signoff/inibit.toml BENCH --corner C`: standby at ff gives 0.857 nA a bit from VDDA and 3.82 uA from VDD and VDDA, against 0.822 nA and 1.67 uA on commit 2b702e6. The added VDD current is the off current of the new low-Vt pull-ups, and no row limits it. Power at tt is 25.6 uW. critical at ss, segment 1, reads and keeps every bit (0 wrong reads, 0 flips), and `signoff run signoff/tile.toml` passes. The wider inverter pMOS makes the pair 1 um taller (12.91 x 6.485 um, from 12.79 x 5.485 um).
 - The write margin fell a little with the redrawn pair. The wider inverter pMOS adds gate load on QB, but the cause was not isolated. `signoff sim signoff/inibit.toml write_margin --corner sf,fs -j 2` gives 217.0 and 397.5 mV at sf, 0 and 70 C, and 242.8 and 287.9 mV at fs, against 232.0, 406.1, 251.4 and 298.6 mV on commit 2b702e6 (same command on a copy). The rail sag stays between 171 and 204 mV. `signoff sim signoff/inibit.toml hold_colhalf --corner sf,fs -j 3` gives a column-half hold margin of 150.0 mV (mean - 3 sigma over 50 samples, sf) at worst. The mismatch runs of the write margin were not repeated.
+
+## make mc sampled only the column-half hold
+
+- Seen in: `make mc CORNER=fs SAMPLES=50`. Its log named only hold_colhalf a mismatch run. runs/mc_fs.md of commit b37d147 gave the write margin at fs as 251 and 299 mV, the nominal figures, and the datasheet called them 50 samples.
+- Cause: `signoff sim --samples N` samples only the rows that have samples, and in signoff/inibit.toml only the column-half hold row has any. The write trip and the margins bench ran once each.
+- Fix: runs/mc.toml includes the project's configuration and adds sampled rows for the write margin at 0 and 70 C and for the unselected and row-half-selected hold margins. make mc runs it.
+- Result, on the present cell (the read port widened for the read access): at fs, 1.1 V, 0 C, mean 234.5 mV, sigma 38.3 mV, mean - 3 sigma 119.5 mV, lowest of 50 samples 137.5 mV; at 70 C mean - 3 sigma 161.7 mV (runs/mc_fs.md). The 0 C figure misses the 120 mV the design aims at for mismatch by 0.5 mV. No attempt to recover it has been made yet, and it stands on signoff/pending.
