@@ -42,7 +42,11 @@ Dropped-VDD Read for Power Reduction" (IEEE Transactions on VLSI Systems,
 
 The table below is spec/table.md of the `signoff run` made by `.ci/run` on a
 clean clone of commit 0a5bb88 on 2026-12-24, with an empty HOME. Both
-configurations ended SIGNOFF PASS, and signoff/pending is empty. The pair and
+configurations ended SIGNOFF PASS with signoff/pending empty. A later
+`make mc CORNER=fs SAMPLES=50` put one project row there: the write margin's
+mean - 3 sigma at fs, 1.1 V, 0 C is 119.5 mV against the 120 mV aimed at
+for mismatch (runs/mc_fs.md), while the specification's nominal row holds
+242.8 mV. The pair and
 the generator, the drawn core, are simulated from their extracted netlists in
 every bench; the periphery is still schematic with estimated wire loads, which
 is why signoff marks each transistor figure "on the schematic". doc/figures.md
