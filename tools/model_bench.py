@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import access_time  # noqa: E402
+from logic_bench import find_iverilog  # noqa: E402
 from wrdata import WrdataError, read_table  # noqa: E402
 
 DESCRIPTION = """\
@@ -30,8 +31,6 @@ time or error is printed.
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MODEL_SOURCES = ["rtl/inibit_model.sv", "rtl/inibit_ctrl.sv", "rtl/inibit_inlatch.sv", "rtl/inibit_latchen.sv"]
-IVERILOG = "/usr/local/bin/iverilog"
-VVP = "/usr/local/bin/vvp"
 
 # STAGE DECKS
 # measure names of each deck, in seconds
@@ -223,12 +222,15 @@ def main(argv=None):
         delays = stage_delays(measures)
 
         # MODEL IN ICARUS
+        iverilog, vvp = find_iverilog()
+        if not iverilog:
+            raise BenchError("iverilog and vvp not found on PATH or where the machine keeps them")
         binary = workdir / "model_read.vvp"
-        command = [IVERILOG, "-g2012", "-o", str(binary)]
+        command = [iverilog, "-g2012", "-o", str(binary)]
         command += [f"-Pmodel_read_tb.{name}={value:.6f}" for name, value in delays.items()]
         command += [str(root / "benches" / "model" / "model_read_tb.sv")] + [str(root / path) for path in [args.model] + MODEL_SOURCES[1:]]
         run(command, workdir / "iverilog.log", workdir)
-        text = run([VVP, "-n", str(binary)], workdir / "vvp.log", workdir)
+        text = run([vvp, "-n", str(binary)], workdir / "vvp.log", workdir)
         model = parse_model_reads(text, source=str(workdir / "vvp.log"))
 
         # TRANSISTORS
