@@ -117,13 +117,15 @@ off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
 
 A whole-macro ngspice run holds about 3.3 GB, so `make test` runs as many at a
 time as there are cores or 3.6 GB of available memory, whichever is fewer
-(`JOBS`), and prints the CPU time of each bench at the end. The CI run above
-took 2340 s on 8 cores with six runs at a time and 194.9 CPU-minutes in all
-(bash's `times` over everything `.ci/run` started). Of these, signoff's runs
-took 188.2 (checkerboard 64.9 with its 1.0 V stretch segments, critical 49.7,
-hold_colhalf 24.9, model 14.5, setup_hold 12.3, power 6.7, write_margin 4.0,
-the four faults 7.7, the rest under 3 each), the controller's flow 2.4 before
-them, and pytest, synthesis and the drawing the rest.
+(`JOBS`), and prints the CPU time of each bench at the end. The last CI run,
+on a clean clone of commit 711f183 with an empty HOME (SIGNOFF PASS for both
+configurations, every figure equal to the run above), took 2282 s on 8 cores
+with six runs at a time and 189.1 CPU-minutes in all (bash's `times` over
+everything `.ci/run` started). Of these, signoff's runs took 182.4
+(checkerboard 61.0 with its 1.0 V stretch segments, critical 47.9,
+hold_colhalf 24.2, model 13.5, setup_hold 12.9, power 6.2, write_margin 4.7,
+the four faults 8.5, read_access 1.9, standby 1.3), the controller's flow 2.5
+before them, and pytest, synthesis and the drawing the rest.
 
 ## Layout of the repository
 
