@@ -33,6 +33,16 @@ def test_passing_runs_end_with_the_figure_and_pass(tmp_path):
     assert result.stdout.strip().splitlines()[-1].endswith("PASS")
 
 
+def test_a_line_every_look_while_nothing_changes(tmp_path):
+    script = tmp_path / "slow_sim.py"
+    script.write_text("import time\ntime.sleep(1.0)\n")
+    root = tmp_path / "signoff" / "inibit.sim.checkerboard"
+    result = run_tool("progress.py", "--root", root, "--runs", 2, "--row", "checkerboard", "--figure",
+                      "checkerboard.errors", "--max", 0, "--every", 0.2, "--", sys.executable, script)
+    looks = [line for line in result.stdout.splitlines() if "0 of 2 runs done" in line]
+    assert len(looks) >= 3, result.stdout
+
+
 def test_an_error_fails(tmp_path):
     rows = ["checkerboard,tt segment=1,0.0,,schematic\n", "checkerboard,tt segment=2,3.0,,schematic\n"]
     result = run_progress(tmp_path, rows)

@@ -55,14 +55,11 @@ def main():
         process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT)
         print(f"typ: {' '.join(command)}", flush=True)
         print(f"typ: {args.runs} ngspice runs; the log is {log}", flush=True)
-        last = None
         while process.poll() is None:
             time.sleep(args.every)
             line = summary(run_states(root), args.runs)
             minutes, seconds = divmod(int(time.monotonic() - start), 60)
-            if line != last or minutes % 5 == 0 and seconds < args.every:
-                print(f"typ: {minutes:3d} min {seconds:02d} s  {line}", flush=True)
-                last = line
+            print(f"typ: {minutes:3d} min {seconds:02d} s  {line}", flush=True)
     sys.stdout.write(log.read_text())
 
     values = figures(root, args.row)
