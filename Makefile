@@ -13,6 +13,7 @@ include mk/ctrl.mk
 include mk/tile.mk
 include mk/flow.mk
 include mk/recovery.mk
+include mk/assist.mk
 
 .PHONY: all build typ margins mc crossings plots test tile model logic flow clean
 

@@ -1,0 +1,22 @@
+# THE ASSIST'S WORTH
+# The write margin with the assist and with its switches held on, at 1.1 V and 0.9 V, each corner at its
+# own temperature and both skews at 0 and 70 C. Runs that find no trip make signoff sim exit 1, so its
+# status is not used; the table tool fails on any run that is missing or unread.
+ASSIST_POINTS := ss:0 fs:0,70 sf:0,70 tt:27 ff:70
+ASSIST_JOBS := $(if $(filter 1,$(JOBS)),1,3)
+
+.PHONY: assist
+assist: build
+	mkdir -p runs build/assist
+	for point in $(ASSIST_POINTS); do \
+		corner=$${point%%:*}; temps=$${point#*:}; rm -rf build/assist/$$corner; \
+		$(SIGNOFF) sim $(CONFIG) write_margin --corner $$corner --samples 0 --at assist=1,0 --at vdd=1.1,0.9 \
+			--at temp=$$temps -j $(ASSIST_JOBS) > build/assist/$$corner.log 2>&1; \
+		cp -r build/signoff/inibit.sim.write_margin/spec build/assist/$$corner || exit 1; \
+	done
+	{ echo "Written by make assist from the write_margin runs of"; echo; \
+	  for point in $(ASSIST_POINTS); do echo "    $(SIGNOFF) sim $(CONFIG) write_margin --corner $${point%%:*} --samples 0 --at assist=1,0 --at vdd=1.1,0.9 --at temp=$${point#*:}"; done; \
+	  echo; echo "Margins in mV, writing 0 / writing 1; worth is the worse side with the assist over the worse side held on; sag at full swing in mV."; echo; \
+	  $(PYTHON) tools/assist_table.py $(foreach point,$(ASSIST_POINTS),build/assist/$(firstword $(subst :, ,$(point)))); \
+	} > build/assist/table.md
+	mv build/assist/table.md runs/assist.md
