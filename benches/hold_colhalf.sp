@@ -4,21 +4,6 @@ inibit column-half-select hold: real write into a column of worst data, then the
 
 .include column.inc
 
-* BUTTERFLY CELL
-* CWL on and WWL off, so X and XB float on the column access devices; its own mismatch draw
-xbf bx bxb bq bqb vdd 0 vdd brbl bvddm1 bvddm2 vdda 0 inibit_bitcell
-vbvddm1 bvddm1 0 {vdd}
-vbvddm2 bvddm2 0 {vdd}
-rbrbl brbl 0 1g
-* forcing taps: 1 mohm forces a node, 1 tohm leaves it free
-* The butterflies are slow ramps rather than DC sweeps (runs/simulator_settings.md): a DC sweep solved the
-* whole column at each point with some 170 Newton steps. 10 ms keeps the lag of the subthreshold nodes
-* under 1 mV against DC sweeps in 10 mV steps.
-vforceq forceq 0 pwl(0 0 10m {vdd})
-rforceq forceq bq 1t
-vforceqb forceqb 0 pwl(0 0 10m {vdd})
-rforceqb forceqb bqb 1t
-
 .option method=gear
 
 .control
@@ -76,6 +61,12 @@ print flips write_errors
 * one with VDDM1 at the low point of the write of 0, one with VDDM2 at that of the write of 1;
 * upsets in the writes go to disturbed.txt, and any upset lowers the sample by vdd
 echo "$flipcount $missedcount" > disturbed.txt
+* BUTTERFLIES
+* The lone cell runs as a circuit of its own, under this run's header (models, corner and seed), because
+* on the column's circuit every point of the ramps solved the static column as well and took half the run.
+* signoff writes only the cells that this deck places, so the bitcell's schematic is included by path.
+shell python3 $ROOT/tools/lone_cell.py run.sp $ROOT/benches/butterfly.inc butterfly.cir --include $ROOT/cells/inibit_bitcell.spice
+source butterfly.cir
 foreach side 1 2
   alter vbvddm1 dc = $vs
   alter vbvddm2 dc = $vs
