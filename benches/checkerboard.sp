@@ -6,10 +6,10 @@ inibit checkerboard: every word written and read back, checkerboard then inverse
 .include ../tests/cases/checkerboard.inc
 
 * KLU runs the transient of this netlist about twice as fast as the default sparse solver. The
-* trapezoidal method, a 2 ns step limit, device bypass and a looser truncation error factor take a
-* cycle to about two thirds of the time, with the same states at every cycle's check
+* trapezoidal method, a 2 ns step limit, device bypass, a looser truncation error factor and a relative
+* tolerance of 2e-3 take a cycle to about half the time, with the same states at every cycle's check
 * (runs/simulator_settings.md). Edges of Q move by up to a few hundred ps, which this deck does not time.
-.option method=trap klu bypass=1 trtol=15
+.option method=trap klu bypass=1 trtol=15 reltol=2e-3
 .tran 5n {tstop} 0 2n uic
 
 * The case file sets cell_nodes, the Q node of every cell.

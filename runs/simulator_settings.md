@@ -117,3 +117,82 @@ limit, and left every state at every cycle's check, where the pattern decks judg
 critical and checkerboard decks, which judge states only, take it as well. The decks that time an
 edge (read_access, setup_hold) keep the default factor, and the gear decks (power, standby) were not
 changed.
+
+## The dense pair's cost, and a relative tolerance for the pattern decks
+
+CI on commit b1eda84, on the dense pair, took 210.7 CPU-minutes against 189.1 on the old pair. One
+segment of critical (segment 1 at tt, 1620 ns) was timed on the netlists of both pairs with `rusage all`
+after `run`, on scratch copies of the run folders that `signoff sim` wrote, three or four runs side by
+side beside other work. CPU time is user and system time of the ngspice process.
+
+| netlist | settings | CPU | analysis | accepted points | Newton iterations | equations | load time |
+|---|---|---|---|---|---|---|---|
+| old pair (commit 7d18450) | landed | 290.7 s | 275.2 s | 2720 | 14055 | 22978 | 195.0 s |
+| dense pair (commit b1eda84) | landed | 327.8 s | 309.5 s | 2739 | 14074 | 25538 | 220.1 s |
+| dense pair, second run | landed | 322.1 s | 304.3 s | 2739 | 14074 | 25538 | 216.3 s |
+| dense pair, parallel fingers merged | landed | 309.9 s | 293.7 s | 2740 | 14089 | 22978 | 207.6 s |
+| dense pair | vntol=1e-4 | 292.7 s | 274.9 s | 2735 | 13373 | 25538 | 191.2 s |
+| dense pair | reltol=2e-3 | 266.0 s | 248.4 s | 2340 | 11733 | 25538 | 176.1 s |
+| dense pair | reltol=2e-3 vntol=1e-4 | 279.0 s | 271.6 s | 2340 | 11412 | 25538 | 191.8 s |
+
+The two pairs take the same steps and iterations, so the dense pair's cost is in each iteration: its
+extraction holds 26 devices against 22 (the read pMOS and the row write access devices are drawn in two
+fingers each), 512 more kit MOSFETs in the array and 2560 more equations, and the matrix load grew by
+11 to 13%. Merging each device's fingers into one of their total width (as LVS compares them, a
+scratch netlist) took back about 5% of the time and left every state within 0.009 mV, but it is not the
+same circuit: on the merged netlist read access at ss rose from 7.3307 to 7.4530 ns (+1.7%) and the
+write margin over the loaded background at fs, 0 C from 244.9 to 260.0 mV (worse value), because one
+1 um device is not two 0.5 um fingers to the kit's binned models. The benches keep Magic's netlist as
+drawn. The rest of the gap between the merged netlist and the old pair, 6.6%, was not isolated.
+
+A relative tolerance of 2e-3 (against 1e-3) cut the accepted points by 15% and the iterations by 17%.
+At ss the gain is smaller (segment 1 of critical, four runs side by side):
+
+| settings | CPU | accepted points | Newton iterations | states on the 5 ns grid | states at each check |
+|---|---|---|---|---|---|
+| landed | 274.5 s | 2287 | 13177 | reference | reference |
+| reltol=2e-3 | 252.4 s | 2133 | 12107 | 0 side changes, largest 202 mV (Q1 edge, 265 ns) | largest 1.92 mV |
+| reltol=2e-3 vntol=1e-4 | 257.0 s | 2139 | 11973 | | |
+| reltol=2e-3 trtol=30 | 240.7 s | 2011 | 11172 | 12 side changes, all on Q edges, largest 558 mV | largest 2.12 mV |
+
+Validation of reltol=2e-3 against the landed settings (trap, 2 ns step limit, KLU, bypass, trtol=15),
+with `signoff sim SCRATCH crit_base critical --corner ss --at segment=1 -j 2` and
+`signoff sim SCRATCH cb_base checkerboard --corner ss --at vdd=1.0 --at temp=0 --at segment=2 -j 2`
+on scratch copies of the landed decks, then tools/compare_runs.py:
+
+| deck | figure | landed | reltol=2e-3 |
+|---|---|---|---|
+| critical segment 1, ss, 1.1 V, 0 C | read_errors, flips, write_errors | 0, 0, 0 | 0, 0, 0 |
+| critical segment 1, ss | states on the 5 ns grid (325 samples of 260 vectors) | reference | 0 side changes, largest 202 mV on a Q edge |
+| critical segment 1, ss | states at each cycle's check (38 samples) | reference | 0 side changes, largest 1.92 mV |
+| checkerboard segment 2 (reads), ss, 1.0 V, 0 C | read_errors, flips, write_errors | 0, 0, 0 | 0, 0, 0 |
+| checkerboard segment 2, ss, 1.0 V | states on the 5 ns grid (533 samples) | reference | 0 side changes, largest 99 mV on a Q edge |
+| checkerboard segment 2, ss, 1.0 V | states at each cycle's check (64 samples) | reference | 0 side changes, largest 0.02 mV |
+| critical segment 1, tt | states at each cycle's check | reference | 0 side changes, largest 2.90 mV |
+
+critical and checkerboard, which judge states at each cycle's check only, take reltol=2e-3. The decks
+that time an edge (read_access, setup_hold, the model's macro read) and the gear decks (power, standby)
+keep their settings. vntol=1e-4 added little once reltol was loosened, and trtol=30 moved Q edges across
+the 5 ns grid for 4% more, so neither was taken.
+
+## The hold butterflies on a circuit of their own
+
+`rusage time` after each analysis of one hold_colhalf run at sf showed 4.8 s of set-up, 2.3 s for the
+two writes and 7.7 s for the four 10 ms butterfly ramps, because every point of a ramp also solved the
+static column. The butterflies now run on a second circuit, loaded with `source` inside the same run:
+the run deck's own header (models, corner, seed) and the lone cell (benches/butterfly.inc, written by
+tools/lone_cell.py). A run at sf took 6.6 s of CPU time alone against 14.9 s. Made by
+`signoff sim SCRATCH hold_base hold_colhalf --corner sf,fs --samples 0|6 -j 2`:
+
+| corner | figure | one circuit (landed) | lone cell |
+|---|---|---|---|
+| sf, 1.1 V, 70 C | hnm_mv, nominal | 294.086 mV | 294.035 mV |
+| fs, 1.1 V, 70 C | hnm_mv, nominal | 367.250 mV | 367.121 mV |
+| sf | sag of the six mismatch samples | 117.41 117.38 113.18 115.13 115.53 115.58 mV | the same |
+| fs | sag of the six mismatch samples | 116.19 118.15 118.60 120.11 117.74 114.17 mV | the same |
+| sf | hnm_mv of the six samples, mean | 270.4 mV | 275.6 mV |
+| fs | hnm_mv of the six samples, mean | 359.3 mV | 361.7 mV |
+
+The column's circuit and its mismatch draws are unchanged, so each sample's sag is the same. The lone
+cell draws its own mismatch in its own circuit, so its samples differ from the landed ones one by one;
+their means agree within 2%.
