@@ -63,22 +63,26 @@ xp15 wbl wblb wwl15 cwl0 cwl1 rwl15 rwlb15 rbl0 rbl1 vddm1_0 vddm2_0 vddm1_1 vdd
 
 * START STATE
 * Column 0 holds the opposite of the written value in every row, so the dropped rail feeds 15 half-selected
-* pull-ups, and every X and XB of the other rows is left opposite to its cell, the worst charge sharing.
-.ic v(xp0.q0)={(1-wval)*vdd} v(xp0.qb0)={wval*vdd} v(xp0.x)={wval*vdd} v(xp0.xb)={(1-wval)*vdd}
-.ic v(xp1.q0)={(1-wval)*vdd} v(xp1.qb0)={wval*vdd} v(xp1.x)={wval*vdd} v(xp1.xb)={(1-wval)*vdd}
-.ic v(xp2.q0)={(1-wval)*vdd} v(xp2.qb0)={wval*vdd} v(xp2.x)={wval*vdd} v(xp2.xb)={(1-wval)*vdd}
-.ic v(xp3.q0)={(1-wval)*vdd} v(xp3.qb0)={wval*vdd} v(xp3.x)={wval*vdd} v(xp3.xb)={(1-wval)*vdd}
-.ic v(xp4.q0)={(1-wval)*vdd} v(xp4.qb0)={wval*vdd} v(xp4.x)={wval*vdd} v(xp4.xb)={(1-wval)*vdd}
-.ic v(xp5.q0)={(1-wval)*vdd} v(xp5.qb0)={wval*vdd} v(xp5.x)={wval*vdd} v(xp5.xb)={(1-wval)*vdd}
-.ic v(xp6.q0)={(1-wval)*vdd} v(xp6.qb0)={wval*vdd} v(xp6.x)={wval*vdd} v(xp6.xb)={(1-wval)*vdd}
-.ic v(xp7.q0)={(1-wval)*vdd} v(xp7.qb0)={wval*vdd} v(xp7.x)={wval*vdd} v(xp7.xb)={(1-wval)*vdd}
-.ic v(xp8.q0)={(1-wval)*vdd} v(xp8.qb0)={wval*vdd} v(xp8.x)={wval*vdd} v(xp8.xb)={(1-wval)*vdd}
-.ic v(xp9.q0)={(1-wval)*vdd} v(xp9.qb0)={wval*vdd} v(xp9.x)={wval*vdd} v(xp9.xb)={(1-wval)*vdd}
-.ic v(xp10.q0)={(1-wval)*vdd} v(xp10.qb0)={wval*vdd} v(xp10.x)={wval*vdd} v(xp10.xb)={(1-wval)*vdd}
-.ic v(xp11.q0)={(1-wval)*vdd} v(xp11.qb0)={wval*vdd} v(xp11.x)={wval*vdd} v(xp11.xb)={(1-wval)*vdd}
-.ic v(xp12.q0)={(1-wval)*vdd} v(xp12.qb0)={wval*vdd} v(xp12.x)={wval*vdd} v(xp12.xb)={(1-wval)*vdd}
-.ic v(xp13.q0)={(1-wval)*vdd} v(xp13.qb0)={wval*vdd} v(xp13.x)={wval*vdd} v(xp13.xb)={(1-wval)*vdd}
-.ic v(xp14.q0)={(1-wval)*vdd} v(xp14.qb0)={wval*vdd} v(xp14.x)={wval*vdd} v(xp14.xb)={(1-wval)*vdd}
+* pull-ups. With xshare = 1 every X and XB of the other rows is left opposite to its cell, the worst charge
+* sharing and the deepest sag; with xshare = 0 each equals its cell, so the rail barely drops.
+.param xshare=1
+.param xlevel={(xshare * wval + (1 - xshare) * (1 - wval)) * vdd}
+.param xblevel={vdd - xlevel}
+.ic v(xp0.q0)={(1-wval)*vdd} v(xp0.qb0)={wval*vdd} v(xp0.x)={xlevel} v(xp0.xb)={xblevel}
+.ic v(xp1.q0)={(1-wval)*vdd} v(xp1.qb0)={wval*vdd} v(xp1.x)={xlevel} v(xp1.xb)={xblevel}
+.ic v(xp2.q0)={(1-wval)*vdd} v(xp2.qb0)={wval*vdd} v(xp2.x)={xlevel} v(xp2.xb)={xblevel}
+.ic v(xp3.q0)={(1-wval)*vdd} v(xp3.qb0)={wval*vdd} v(xp3.x)={xlevel} v(xp3.xb)={xblevel}
+.ic v(xp4.q0)={(1-wval)*vdd} v(xp4.qb0)={wval*vdd} v(xp4.x)={xlevel} v(xp4.xb)={xblevel}
+.ic v(xp5.q0)={(1-wval)*vdd} v(xp5.qb0)={wval*vdd} v(xp5.x)={xlevel} v(xp5.xb)={xblevel}
+.ic v(xp6.q0)={(1-wval)*vdd} v(xp6.qb0)={wval*vdd} v(xp6.x)={xlevel} v(xp6.xb)={xblevel}
+.ic v(xp7.q0)={(1-wval)*vdd} v(xp7.qb0)={wval*vdd} v(xp7.x)={xlevel} v(xp7.xb)={xblevel}
+.ic v(xp8.q0)={(1-wval)*vdd} v(xp8.qb0)={wval*vdd} v(xp8.x)={xlevel} v(xp8.xb)={xblevel}
+.ic v(xp9.q0)={(1-wval)*vdd} v(xp9.qb0)={wval*vdd} v(xp9.x)={xlevel} v(xp9.xb)={xblevel}
+.ic v(xp10.q0)={(1-wval)*vdd} v(xp10.qb0)={wval*vdd} v(xp10.x)={xlevel} v(xp10.xb)={xblevel}
+.ic v(xp11.q0)={(1-wval)*vdd} v(xp11.qb0)={wval*vdd} v(xp11.x)={xlevel} v(xp11.xb)={xblevel}
+.ic v(xp12.q0)={(1-wval)*vdd} v(xp12.qb0)={wval*vdd} v(xp12.x)={xlevel} v(xp12.xb)={xblevel}
+.ic v(xp13.q0)={(1-wval)*vdd} v(xp13.qb0)={wval*vdd} v(xp13.x)={xlevel} v(xp13.xb)={xblevel}
+.ic v(xp14.q0)={(1-wval)*vdd} v(xp14.qb0)={wval*vdd} v(xp14.x)={xlevel} v(xp14.xb)={xblevel}
 .ic v(xp15.q0)={(1-wval)*vdd} v(xp15.qb0)={wval*vdd}
 .ic v(xp0.q1)={wval*vdd} v(xp0.qb1)={(1-wval)*vdd} v(xp15.q1)={wval*vdd} v(xp15.qb1)={(1-wval)*vdd}
 .ic v(dl)=0

@@ -9,15 +9,24 @@ inibit write margin: transient write trip of one full column, bisected on the lo
 
 .control
 set noaskquit
+* The loaded background (xshare = 1) gives the deepest sag, which helps the write, so every trial is
+* also made over the quiet one (xshare = 0), and the margin is the worse of the two.
+foreach background 1 0
+alterparam xshare = $background
 foreach value 0 1
   alterparam wval = $value
   reset
   if $value = 0
     set rail = vddm1_0
     set trials = trials0.txt
+    set quiet = quiet0.txt
   else
     set rail = vddm2_0
     set trials = trials1.txt
+    set quiet = quiet1.txt
+  end
+  if $background = 0
+    set trials = $quiet
   end
   let held = 1 - $value
   set held = "$&held"
@@ -43,7 +52,9 @@ foreach value 0 1
       meas tran vrail min v($rail) from=20n to=40n
       let sag = 1000 * (vsup - vrail)
       let half = vsup / 2
-      set sag$value = "$&sag"
+      if $background = 1
+        set sag$value = "$&sag"
+      end
       set vhalf = "$&half"
       set hi = "$&half"
     end
@@ -84,6 +95,7 @@ foreach value 0 1
       end
     end
   end
+end
 end
 let sag_mv = max($sag0, $sag1)
 print sag_mv

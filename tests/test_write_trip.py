@@ -54,6 +54,19 @@ def test_single_file_and_name(tmp_path):
     assert figures(result) == pytest.approx({"wm1_mv": 400.0, "wm_hot_mv": 400.0})
 
 
+@pytest.mark.parametrize("loaded, quiet", [(0.35, 0.25), (0.25, 0.35)])
+def test_worse_background_sets_each_value(tmp_path, loaded, quiet):
+    # one value over two backgrounds of the column: the lower trip of the two is that value's margin
+    result = run("--vdd", VDD,
+                 "--trials", trials(tmp_path / "w0l.txt", 0, trip_at(loaded)) + ":loaded",
+                 "--trials", trials(tmp_path / "w0q.txt", 0, trip_at(quiet)) + ":quiet",
+                 "--trials", trials(tmp_path / "w1l.txt", 1, trip_at(0.45)) + ":loaded",
+                 "--trials", trials(tmp_path / "w1q.txt", 1, trip_at(0.4)) + ":quiet")
+    assert figures(result) == pytest.approx({
+        "wm0_loaded_mv": 1000 * loaded, "wm0_quiet_mv": 1000 * quiet, "wm1_loaded_mv": 450.0, "wm1_quiet_mv": 400.0,
+        "wm0_mv": 250.0, "wm1_mv": 400.0, "wm_mv": 250.0})
+
+
 @pytest.mark.parametrize("value, nodes", [(0, (0.2, 0.3)), (0, (0.8, 0.9)), (1, (0.8, 0.7)), (1, (0.3, 0.2))])
 def test_both_nodes_on_one_side_is_a_failure(tmp_path, value, nodes):
     # at 0.25 V both nodes sit on one side of vdd/2, so the trip is the success at 0.2 V below it
@@ -111,6 +124,10 @@ def test_bad_file(tmp_path, content, message):
     ["--vdd", "1.1", "--trials", "{good}"],
     ["--vdd", "0", "--trials", "{good}:1"],
     ["--vdd", "1.1", "--trials", "{good}:1", "--trials", "{good}:1"],
+    ["--vdd", "1.1", "--trials", "{good}:1:quiet", "--trials", "{good}:1:quiet"],
+    ["--vdd", "1.1", "--trials", "{good}:1", "--trials", "{good}:1:quiet"],
+    ["--vdd", "1.1", "--trials", "{good}:quiet"],
+    ["--vdd", "1.1", "--trials", "{good}:1:2x"],
 ])
 def test_bad_arguments(tmp_path, arguments):
     good = trials(tmp_path / "good.txt", 1, trip_at(0.3)).rpartition(":")[0]

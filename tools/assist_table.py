@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 RUN = re.compile(r"(?P<corner>[a-z]+)_assist_(?P<assist>[01])\.0_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>[\d.]+)$")
-VALUE = re.compile(r"^\s*(wm0_mv|wm1_mv|sag_mv)\s*=\s*(\S+)\s*$", re.M)
+VALUE = re.compile(r"^\s*(wm[01]_(?:loaded_|quiet_)?mv|sag_mv)\s*=\s*(\S+)\s*$", re.M)
+BACKGROUNDS = ("loaded", "quiet")
 ORDER = ["ss", "fs", "sf", "tt", "ff"]
 
 
@@ -15,7 +16,7 @@ class InputError(Exception):
 
 
 def read_run(folder):
-    """wm0, wm1 (None where no level trips) and the sag of one run folder, all in mV."""
+    """Per background, (wm0, wm1) or None where no level trips, and the sag of one run folder, all in mV."""
     post = folder / "post.log"
     log = folder / "run.log"
     if not post.is_file() or not log.is_file():
@@ -26,11 +27,23 @@ def read_run(folder):
         raise InputError(f"{log}: {len(sags)} sag_mv lines, one expected")
     try:
         sag = float(sags[0])
-        margins = [float(found[name]) if name in found else None for name in ("wm0_mv", "wm1_mv")]
+        values = {name: float(value) for name, value in found.items()}
     except ValueError as error:
         raise InputError(f"{folder}: {error}") from None
-    if None in margins and "no level trips" not in post.read_text():
-        raise InputError(f"{post}: neither both margins nor 'no level trips'")
+    if not values:
+        if "no level trips" not in post.read_text():
+            raise InputError(f"{post}: neither margins nor 'no level trips'")
+        return {background: None for background in BACKGROUNDS}, sag
+    if "wm0_loaded_mv" not in values:
+        # a run over the loaded background alone
+        values.update({"wm0_loaded_mv": values.get("wm0_mv"), "wm1_loaded_mv": values.get("wm1_mv")})
+    margins = {}
+    for background in BACKGROUNDS:
+        pair = (values.get(f"wm0_{background}_mv"), values.get(f"wm1_{background}_mv"))
+        if None not in pair:
+            margins[background] = pair
+    if "loaded" not in margins:
+        raise InputError(f"{post}: no margins of the loaded background")
     return margins, sag
 
 
@@ -49,37 +62,37 @@ def collect(roots):
     return runs
 
 
-def margin_text(margins):
-    if None in margins:
-        return "no trip"
-    return f"{margins[0]:.1f} / {margins[1]:.1f}"
-
-
-def worth(runs, corner, temp, vdd):
-    """The assist's worth on the worse side: the worse margin with it over the worse margin held on."""
-    with_assist, held = runs.get((corner, temp, vdd, 1)), runs.get((corner, temp, vdd, 0))
-    if not with_assist or not held or None in with_assist[0] or None in held[0]:
+def margin_text(margins, background):
+    if background not in margins:
         return "-"
-    return f"{min(with_assist[0]) / min(held[0]):.2f}"
+    pair = margins[background]
+    return "no trip" if pair is None else f"{pair[0]:.1f} / {pair[1]:.1f}"
+
+
+def worst(margins):
+    """The lowest margin over both values and every background run, or None where a background has no trip."""
+    if None in margins.values():
+        return None
+    return min(min(pair) for pair in margins.values())
 
 
 def table(runs):
-    supplies = sorted({vdd for _, _, vdd, _ in runs}, reverse=True)
-    points = sorted({(corner, temp) for corner, temp, _, _ in runs},
-                    key=lambda point: (ORDER.index(point[0]) if point[0] in ORDER else len(ORDER), point))
-    head = ["corner", "temp (C)"]
-    for vdd in supplies:
-        head += [f"{vdd:g} V, assist", f"{vdd:g} V, held on", f"worth at {vdd:g} V",
-                 f"sag at {vdd:g} V, assist", f"sag at {vdd:g} V, held on"]
+    points = sorted({(corner, temp, vdd) for corner, temp, vdd, _ in runs},
+                    key=lambda point: (-point[2], ORDER.index(point[0]) if point[0] in ORDER else len(ORDER), point[1]))
+    head = ["corner", "temp (C)", "VDD (V)", "assist, loaded", "assist, quiet", "held on, loaded", "held on, quiet",
+            "worst, assist", "worst, held on", "worth", "sag, assist", "sag, held on"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    for corner, temp in points:
-        cells = [corner, f"{temp:g}"]
-        for vdd in supplies:
-            with_assist, held = runs.get((corner, temp, vdd, 1)), runs.get((corner, temp, vdd, 0))
-            if with_assist is None or held is None:
-                raise InputError(f"{corner}, {temp:g} C, {vdd:g} V: the run with or without the assist is missing")
-            cells += [margin_text(with_assist[0]), margin_text(held[0]), worth(runs, corner, temp, vdd),
-                      f"{with_assist[1]:.1f}", f"{held[1]:.1f}"]
+    for corner, temp, vdd in points:
+        with_assist, held = runs.get((corner, temp, vdd, 1)), runs.get((corner, temp, vdd, 0))
+        if with_assist is None or held is None:
+            raise InputError(f"{corner}, {temp:g} C, {vdd:g} V: the run with or without the assist is missing")
+        best = [worst(with_assist[0]), worst(held[0])]
+        worth = "-" if None in best else f"{best[0] / best[1]:.2f}"
+        cells = [corner, f"{temp:g}", f"{vdd:g}"]
+        cells += [margin_text(with_assist[0], background) for background in BACKGROUNDS]
+        cells += [margin_text(held[0], background) for background in BACKGROUNDS]
+        cells += ["no trip" if value is None else f"{value:.1f}" for value in best]
+        cells += [worth, f"{with_assist[1]:.1f}", f"{held[1]:.1f}"]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 

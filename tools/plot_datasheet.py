@@ -48,8 +48,10 @@ def butterflies(folder, output, label):
 def write_trip(assisted, held, output, label, vdd):
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for value, axis in zip((0, 1), axes):
-        for folder, name, marker in ((assisted, "with the assist", "o"), (held, "switches held on", "s")):
-            trials = load(folder / f"trials{value}.txt", 3)
+        curves = ((assisted, "trials", "with the assist", "o"), (assisted, "quiet", "with the assist, quiet column", "^"),
+                  (held, "trials", "switches held on", "s"))
+        for folder, prefix, name, marker in curves:
+            trials = load(folder / f"{prefix}{value}.txt", 3)
             order = np.argsort(trials[:, 0])
             written = trials[order, 1] if value == 1 else trials[order, 2]
             axis.plot(1000 * trials[order, 0], written, marker=marker, markersize=4, label=name)

@@ -10,8 +10,9 @@ from wrdata import WrdataError, read_table
 DESCRIPTION = """\
 Write margin from a series of transient write trials.
 
-Each --trials FILE:VALUE names a file with one row a trial and three or four
-columns, as wrdata writes them (a header line is optional, values in volts):
+Each --trials FILE:VALUE[:BACKGROUND] names a file with one row a trial and
+three or four columns, as wrdata writes them (a header line is optional, values
+in volts):
 
     level_v  q_v  qb_v  [disturbed]
 
@@ -24,8 +25,10 @@ Anything else, both nodes on one side included, is a failure.
 
 The trip level of a file is the highest successful level below its lowest
 failed level. Successes above the lowest failure are reported on stderr and do
-not raise the answer. wm0_mv and wm1_mv are printed for the values given, and
-NAME is the smaller, in mV.
+not raise the answer. BACKGROUND, a word, names the state of the rest of the
+column in that file's trials, so one value may be given over several
+backgrounds; each file then prints wmVALUE_BACKGROUND_mv. wm0_mv and wm1_mv are
+the lowest for each value given, and NAME is the lowest of all, in mV.
 
 Exit status 1 means the cell did not do what is measured: no trial succeeded
 (no level trips), none failed (the search must be widened), or every success
@@ -43,10 +46,14 @@ class CircuitError(Exception):
 
 
 def trial_argument(text):
+    background = None
     path, colon, value = text.rpartition(":")
+    if re.fullmatch(r"[A-Za-z]\w*", value):
+        background = value
+        path, colon, value = path.rpartition(":")
     if not colon or not path or value not in ("0", "1"):
-        raise argparse.ArgumentTypeError(f"{text!r}: give FILE:0 or FILE:1")
-    return path, int(value)
+        raise argparse.ArgumentTypeError(f"{text!r}: give FILE:0 or FILE:1, optionally followed by :BACKGROUND")
+    return path, int(value), background
 
 
 def trip_level(path, value, vdd):
@@ -89,8 +96,8 @@ def trip_level(path, value, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--trials", action="append", required=True, type=trial_argument, metavar="FILE:VALUE",
-                        help="trial file and the value written (repeatable, one file a value)")
+    parser.add_argument("--trials", action="append", required=True, type=trial_argument, metavar="FILE:VALUE[:BACKGROUND]",
+                        help="trial file, the value written and the column's background (repeatable)")
     parser.add_argument("--vdd", type=float, required=True, metavar="V", help="cell supply in volts")
     parser.add_argument("--name", default="wm_mv", help="figure name of the smaller margin (default wm_mv)")
     args = parser.parse_args(argv)
@@ -98,14 +105,17 @@ def main(argv=None):
         parser.error(f"--name {args.name!r}: a figure name is a single word")
     if not args.vdd > 0:
         parser.error(f"--vdd {args.vdd}: the supply must be positive")
-    values = [value for _, value in args.trials]
-    if len(set(values)) != len(values):
-        parser.error("each value may be given by one --trials file only")
+    keys = [(value, background) for _, value, background in args.trials]
+    if len(set(keys)) != len(keys):
+        parser.error("each value may be given by one --trials file for each background")
+    for value in {value for value, _ in keys}:
+        if (value, None) in keys and keys.count((value, None)) != sum(1 for key in keys if key[0] == value):
+            parser.error(f"value {value}: name a background for every file or for none")
 
     margins = {}
     try:
-        for path, value in sorted(args.trials, key=lambda trial: trial[1]):
-            margins[value] = 1000.0 * trip_level(path, value, args.vdd)
+        for path, value, background in sorted(args.trials, key=lambda trial: (trial[1], trial[2] or "")):
+            margins[value, background] = 1000.0 * trip_level(path, value, args.vdd)
     except InputError as error:
         print(f"write_trip: {error}", file=sys.stderr)
         return 2
@@ -113,8 +123,11 @@ def main(argv=None):
         print(f"write_trip: {error}", file=sys.stderr)
         return 1
 
-    for value, margin in margins.items():
-        print(f"wm{value}_mv = {margin:.3f}")
+    for (value, background), margin in margins.items():
+        if background:
+            print(f"wm{value}_{background}_mv = {margin:.3f}")
+    for value in sorted({value for value, _ in margins}):
+        print(f"wm{value}_mv = {min(margin for key, margin in margins.items() if key[0] == value):.3f}")
     print(f"{args.name} = {min(margins.values()):.3f}")
     return 0
 
