@@ -5,10 +5,12 @@ inibit power: seeded random reads and writes at 25 MHz, whole macro
 .include macro_harness.inc
 .include ../tests/cases/power.inc
 
-* KLU runs the transient of this netlist about twice as fast as the default sparse solver.
-.option method=gear klu
+* KLU runs the transient of this netlist about twice as fast as the default sparse solver. The
+* trapezoidal method with device bypass and a 2 ns step limit takes 40% less time than gear at 1 ns and
+* reads 1.5% more power, with the same states (runs/simulator_settings.md).
+.option method=trap klu bypass=1
 .save i(vvdd) i(vvdda)
-.tran 5n {tstop} 0 1n uic
+.tran 5n {tstop} 0 2n uic
 
 * POWER
 * A source that delivers current reports it as negative.

@@ -196,3 +196,18 @@ tools/lone_cell.py). A run at sf took 6.6 s of CPU time alone against 14.9 s. Ma
 The column's circuit and its mismatch draws are unchanged, so each sample's sag is the same. The lone
 cell draws its own mismatch in its own circuit, so its samples differ from the landed ones one by one;
 their means agree within 2%.
+
+## The power deck on the trapezoidal method
+
+power ran gear with a 1 ns step limit. `signoff sim SCRATCH power_base power_trap power_trap2 --corner tt -j 3`
+on scratch copies that change only the .option and .tran lines, three runs side by side beside other work,
+then tools/compare_runs.py on the states:
+
+| settings | power_uw | VDD, VDDA current | run time | states on the 5 ns grid | states at each check |
+|---|---|---|---|---|---|
+| gear, 1 ns (landed) | 24.1535 uW | 19.288 uA, 0.8397 uA | 403 s | reference | reference |
+| trap, bypass, 1 ns | 24.5209 uW (+1.52%) | 19.629 uA, 0.8051 uA | 274 s | 0 side changes, largest 20.1 mV | largest 0.18 mV |
+| trap, bypass, 2 ns (taken) | 24.5103 uW (+1.48%) | 19.620 uA, 0.8049 uA | 250 s | 0 side changes, largest 19.9 mV | largest 0.26 mV |
+
+Both trapezoidal runs read the power within 2% of gear and leave 0 errors, and the 2 ns limit of the
+pattern decks costs nothing more, so power takes it.
