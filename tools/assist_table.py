@@ -5,9 +5,11 @@ import re
 import sys
 from pathlib import Path
 
+from write_trip import CircuitError, InputError as WriteInputError, trip_level
+
 RUN = re.compile(r"(?P<corner>[a-z]+)_assist_(?P<assist>[01])\.0_temp_(?P<temp>-?[\d.]+)_vdd_(?P<vdd>[\d.]+)$")
-VALUE = re.compile(r"^\s*(wm[01]_(?:loaded_|quiet_)?mv|sag_mv)\s*=\s*(\S+)\s*$", re.M)
-BACKGROUNDS = ("loaded", "quiet")
+SAG = re.compile(r"^\s*sag_mv\s*=\s*(\S+)\s*$", re.M)
+BACKGROUNDS = {"loaded": "trials", "quiet": "quiet"}
 ORDER = ["ss", "fs", "sf", "tt", "ff"]
 
 
@@ -15,35 +17,33 @@ class InputError(Exception):
     pass
 
 
-def read_run(folder):
-    """Per background, (wm0, wm1) or None where no level trips, and the sag of one run folder, all in mV."""
-    post = folder / "post.log"
+def read_run(folder, vdd):
+    """Per background found, (wm0, wm1) or None where no level trips, and the sag of one run folder, in mV."""
     log = folder / "run.log"
-    if not post.is_file() or not log.is_file():
-        raise InputError(f"{folder}: post.log or run.log is missing")
-    found = dict(VALUE.findall(post.read_text()))
-    sags = [value for name, value in VALUE.findall(log.read_text()) if name == "sag_mv"]
+    if not log.is_file():
+        raise InputError(f"{folder}: run.log is missing")
+    sags = SAG.findall(log.read_text())
     if len(sags) != 1:
         raise InputError(f"{log}: {len(sags)} sag_mv lines, one expected")
     try:
         sag = float(sags[0])
-        values = {name: float(value) for name, value in found.items()}
-    except ValueError as error:
-        raise InputError(f"{folder}: {error}") from None
-    if not values:
-        if "no level trips" not in post.read_text():
-            raise InputError(f"{post}: neither margins nor 'no level trips'")
-        return {background: None for background in BACKGROUNDS}, sag
-    if "wm0_loaded_mv" not in values:
-        # a run over the loaded background alone
-        values.update({"wm0_loaded_mv": values.get("wm0_mv"), "wm1_loaded_mv": values.get("wm1_mv")})
+    except ValueError:
+        raise InputError(f"{log}: sag_mv {sags[0]!r} is not a number") from None
     margins = {}
-    for background in BACKGROUNDS:
-        pair = (values.get(f"wm0_{background}_mv"), values.get(f"wm1_{background}_mv"))
-        if None not in pair:
-            margins[background] = pair
+    for background, prefix in BACKGROUNDS.items():
+        paths = [folder / f"{prefix}{value}.txt" for value in (0, 1)]
+        if not any(path.exists() for path in paths):
+            continue
+        try:
+            margins[background] = tuple(1000.0 * trip_level(str(path), value, vdd) for value, path in enumerate(paths))
+        except WriteInputError as error:
+            raise InputError(str(error)) from None
+        except CircuitError as error:
+            if "no level trips" not in str(error):
+                raise InputError(str(error)) from None
+            margins[background] = None
     if "loaded" not in margins:
-        raise InputError(f"{post}: no margins of the loaded background")
+        raise InputError(f"{folder}: no trials of the loaded background (trials0.txt, trials1.txt)")
     return margins, sag
 
 
@@ -58,7 +58,7 @@ def collect(roots):
             if not match:
                 raise InputError(f"{folder}: not a CORNER_assist_A_temp_T_vdd_V run")
             key = (match["corner"], float(match["temp"]), float(match["vdd"]), int(match["assist"]))
-            runs[key] = read_run(folder)
+            runs[key] = read_run(folder, key[2])
     return runs
 
 
