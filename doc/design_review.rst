@@ -217,7 +217,8 @@ Review of the last two landings
 -------------------------------
 
 The read port's widening, the mismatch runs and the crossings were read again once they had landed, and
-two findings of the plan's own review (D3 and D5) were taken up with the dense pair.
+two findings of the plan's own review (D3 and D5) were taken up with the dense pair. R14 to R16 came
+from reading the dense pair's figures against the datasheet and its benches.
 
 .. list-table::
    :header-rows: 1
@@ -248,10 +249,25 @@ two findings of the plan's own review (D3 and D5) were taken up with the dense p
      - moderate
      - None to the circuit. The recovery to 90% of VDDA is measured at every crossing and stated with the shortest cycle it allows, and two words of one word column written in consecutive cycles read back with no error at the slowest crossing (runs/recovery.md).
      - make recovery (runs/recovery.md)
+   * - R14
+     - The assist table, its plot and its sentence on the assist's worth were all made on the old pair. On the dense pair the sag fell from 173.5 to 104.6 mV at fs, 1.1 V, 0 C, 4.6 mV above its row's floor, and a scratch run gave the assist a worth of 1.19 times there against the paper's 1.53.
+     - moderate
+     - make assist reruns the table at every corner on the final pair (runs/assist.md), and the datasheet's table, plot and sentence come from it. Started with X and XB equal to their cells, the column sags 0.78 mV instead of 104.6 mV, so nearly all of the sag is the charge that the half-selected cells share with their X and XB nodes, and the switch-off adds 60.2 mV of it (doc/failures.md). The generator is not resized: at sf the assist moves the write margin by 2 mV at most, and on a quiet column, the write's worst background, the rail hardly drops at all, so a deeper drop of the same generator buys little where the margin is lowest. The column-half hold's room (197.6 mV against 100 mV) stays unused.
+     - make assist (runs/assist.md); write_margin and rail_sag at sf and fs
+   * - R15
+     - doc/butterfly.png, doc/read.png and doc/write_trip.png were drawn from the old pair, and the read plot's caption gave 9.0 and 8.4 ns where CI gives 7.33 and 7.23 ns. make typ printed its progress every five minutes, where the README says every half minute.
+     - moderate
+     - make plots redraws all three from the final pair, and each caption takes its figures from that run. make typ prints a line at every look, every 30 s, and the README gives its time on the final pair.
+     - make plots; make typ; tests/test_progress.py
+   * - R16
+     - write_margin started every half-selected row with X and XB opposite to its cell, the background of the deepest sag. That helps the write: at fs, 1.1 V, 0 C a quiet column (X and XB equal to their cells) gave 212.7 mV against the 244.9 mV reported.
+     - moderate
+     - write_margin bisects over both backgrounds and reports the worse, and the sag stays that of the loaded one. The row is still met (worst 238.5 mV at sf, 0 C, from 240.6 mV). The mismatch runs of runs/mc_fs.md and runs/mc_sf.md were made before this and were not rerun.
+     - write_margin at sf and fs; tests/test_write_trip.py
    * - D3
      - New rows and extraction could overrun CI's 200 CPU-minutes.
      - serious
-     - Not met yet. Each bench's CPU time is printed in CI's log. With the dense pair and the simulator settings unchanged, CI took 215.7 CPU-minutes (189.1 on the old pair); every bench grew, critical most (60.0 from 47.9). The row stands on signoff/pending, and a settings change must be validated against today's states and access times before it is taken.
+     - Each bench's CPU time is printed in CI's log. The dense pair took CI to 210.7 CPU-minutes (189.1 on the old pair): its four extra kit MOSFETs a pair add 2560 equations and 11 to 13% to every iteration's device evaluation, with the same steps (runs/simulator_settings.md). Merging the fingers was tried and rejected, since it moved the write margin by 15 mV and read access by 1.7%. critical and checkerboard take a relative tolerance of 2e-3, and hold_colhalf runs its butterflies on a circuit of the lone cell, both validated (runs/simulator_settings.md). CI_D3_RESULT
      - .ci/run log (README)
    * - D5
      - The routed controller's die was 60 x 60 um for about 240 um2 of cells.

@@ -131,6 +131,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make margins CORNER=sf` | hold butterflies of column-half-selected cells on the sagged rail, row-half-selected and unselected cells; write trip of the selected cell at 1.1 V and 0.9 V, with the assist and with its switches held on |
+| `make assist` | the write margin with the assist and with its switches held on, over the loaded and the quiet background of the column, at 1.1 V and 0.9 V, every corner at its own temperature and both skews at 0 and 70 C, table written to runs/assist.md |
 | `make mc CORNER=fs` | the write trip and the three hold margins over 200 fixed-seed mismatch samples (`SAMPLES`), table written to runs/ |
 | `make crossings` | each block's shortest bench and the read_access and setup_hold whole-macro benches once at the crossings of the supply and temperature ranges (runs/crossings.toml), log written to runs/ |
 | `make recovery` | the column's recovery after a write window at every crossing, and back-to-back writes of one word column at the slowest, table written to runs/recovery.md |

@@ -228,64 +228,82 @@ read access at ss (doc/failures.md).
 ## Plots
 
 `make plots` runs the three benches behind these plots and draws them with
-tools/plot_datasheet.py. The ones below were made on commit 96f3d59.
+tools/plot_datasheet.py. The ones below were made on commit 0ab8819 (the dense pair, extracted,
+with the periphery as schematic), and their captions take the figures of that run.
 
 ![Butterflies of a column-half-selected cell on the sagged rail, sf](butterfly.png)
 
 The column-half-selected cell (CWL on, WWL off) at sf, 1.1 V, 70 C, its worst
 corner, with one of its rails at the sag that a real write of the column
-leaves (hold_colhalf, nominal sample). The largest squares in the lobes give
-its hold margin.
+leaves (hold_colhalf, nominal sample, sag 114.6 mV). The largest squares in the lobes give
+its hold margin, 294.0 mV.
 
 ![Write trip of the selected cell with and without the assist, fs](write_trip.png)
 
-The selected cell at fs, 1.1 V, 0 C, its worst write corner: the written node
+The selected cell at fs, 1.1 V, 0 C, its worst write corner without mismatch: the written node
 at the end of the window against the level of the low write bitline, with the
-assist and with its switches held on (write_margin with assist = 1 and 0). The
-highest level that still writes is the write margin.
+assist over the loaded column (X and XB opposite to their cells), with the assist over
+the quiet column (each equal to its cell), and with the switches held on over the loaded
+column (write_margin with assist = 1 and 0). The highest level that still writes is the
+write margin: 244.9, 212.7 and 206.3 mV for the worse value, so the quiet column sets the
+row's figure.
 
 ![Reads of 1111 and 0000 at the far word, ss](read.png)
 
 Reads of 1111 and then 0000 at the far word (15, 3) at ss, 1.1 V, 0 C, each
-after a read of the other value (read_access). Q follows 9.0 ns and 8.4 ns
+after a read of the other value (read_access). Q follows 7.33 ns and 7.23 ns
 after CLK rise.
 
 ## Write margin and the assist
 
 The write margin is the highest level of the low write bitline at which the
 selected cell still writes inside the real window, the worse of writing 0 and
-writing 1. The table gives it with the assist and with the generator's switches
-held on (the bench's `assist = 0`, which ties the generators' CWL inputs to
-ground), on the extracted core without mismatch, worst corner first (runs of
-`signoff sim ... write_margin --at assist=1,0 --at vdd=1.1,0.9`, runs/assist.md).
-Figures are writing 0 / writing 1 in mV, and the rail sag of a write at full
-swing in mV.
+writing 1. The bench bisects it over two backgrounds of the column: the loaded
+one, where the X and XB nodes of the 15 half-selected rows start opposite to
+their cells, and the quiet one, where each starts equal to its cell. The table
+gives it with the assist and with the generator's switches held on (the bench's
+`assist = 0`, which ties the generators' CWL inputs to ground), on the extracted
+core without mismatch. It is runs/assist.md, written by `make assist` on commit
+0ab8819. Figures are writing 0 / writing 1 in mV, and the rail sag of a write
+at full swing over the loaded background in mV.
 
-The table below was made on the old pair of commit 287830f, before its read
-port was widened and before the pair was redrawn dense. It was not run again
-on the present pair. The present pair's nominal figures with the assist are
-in runs/crossings.md and Figures above: at 1.1 V the worse side gives 244.9
-and 277.2 mV at fs, 0 and 70 C, 240.6 and 403.9 mV at sf, and 219.1 mV at ss,
-0 C, with sags of 104.6 to 136.9 mV.
+| corner | temp (C) | VDD (V) | assist, loaded | assist, quiet | held on, loaded | held on, quiet | worst, assist | worst, held on | worth | sag, assist | sag, held on |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 0 | 1.1 | 223.4 / 219.1 | 221.3 / 217.0 | 219.1 / 219.1 | 219.1 / 217.0 | 217.0 | 217.0 | 1.00 | 105.8 | 37.4 |
+| fs | 0 | 1.1 | 270.7 / 244.9 | 227.7 / 212.7 | 208.4 / 206.2 | 202.0 / 199.8 | 212.7 | 199.8 | 1.06 | 104.6 | 44.4 |
+| fs | 70 | 1.1 | 296.5 / 277.1 | 255.7 / 240.6 | 214.8 / 212.7 | 208.4 / 208.4 | 240.6 | 208.4 | 1.15 | 117.9 | 52.1 |
+| sf | 0 | 1.1 | 266.4 / 240.6 | 260.0 / 238.5 | 260.0 / 238.5 | 260.0 / 238.5 | 238.5 | 238.5 | 1.00 | 105.7 | 34.5 |
+| sf | 70 | 1.1 | 477.0 / 403.9 | 410.4 / 384.6 | 451.2 / 395.3 | 434.0 / 386.7 | 384.6 | 386.7 | 0.99 | 114.6 | 45.0 |
+| tt | 27 | 1.1 | 354.5 / 337.3 | 313.7 / 300.8 | 337.3 / 320.1 | 324.4 / 305.1 | 300.8 | 305.1 | 0.99 | 107.8 | 42.5 |
+| ff | 70 | 1.1 | 406.1 / 371.7 | 339.5 / 333.0 | 343.8 / 341.6 | 335.2 / 333.0 | 333.0 | 333.0 | 1.00 | 112.1 | 48.3 |
+| ss | 0 | 0.9 | no trip | no trip | no trip | no trip | no trip | no trip | - | 0.7 | 0.8 |
+| fs | 0 | 0.9 | 79.1 / 65.0 | 72.1 / 61.5 | 75.6 / 63.3 | 73.8 / 61.5 | 61.5 | 61.5 | 1.00 | 74.6 | 19.4 |
+| fs | 70 | 0.9 | 147.7 / 121.3 | 112.5 / 98.4 | 112.5 / 105.5 | 105.5 / 98.4 | 98.4 | 98.4 | 1.00 | 94.5 | 28.4 |
+| sf | 0 | 0.9 | no trip | no trip | no trip | no trip | no trip | no trip | - | 0.5 | 0.6 |
+| sf | 70 | 0.9 | 89.6 / 152.9 | 91.4 / 154.7 | 91.4 / 154.7 | 93.2 / 154.7 | 89.6 | 91.4 | 0.98 | 97.3 | 25.4 |
+| tt | 27 | 0.9 | 70.3 / 100.2 | 73.8 / 100.2 | 73.8 / 102.0 | 75.6 / 102.0 | 70.3 | 73.8 | 0.95 | 88.6 | 24.2 |
+| ff | 70 | 0.9 | 263.7 / 242.6 | 235.5 / 221.5 | 244.3 / 233.8 | 237.3 / 226.8 | 221.5 | 226.8 | 0.98 | 95.9 | 31.2 |
 
-| corner | temp (C) | 1.1 V, assist | 1.1 V, held on | sag at 1.1 V | 0.9 V, assist | 0.9 V, held on | sag at 0.9 V |
-|---|---|---|---|---|---|---|---|
-| ss | 0 | 230 / 208 | 223 / 204 | 191 | no trip | no trip | - |
-| sf | 0 | 284 / 232 | 275 / 228 | 178 | no trip | no trip | - |
-| fs | 0 | 275 / 251 | 211 / 208 | 183 | 70 / 60 | 69 / 58 | 100 |
-| fs | 70 | 320 / 299 | 213 / 211 | 198 | 144 / 123 | 104 / 98 | 154 |
-| tt | 27 | 365 / 339 | 344 / 331 | 203 | 77 / 88 | 84 / 90 | 137 |
-| sf | 70 | 471 / 406 | 447 / 404 | 221 | 86 / 121 | 91 / 125 | 143 |
-| ff | 70 | 462 / 419 | 359 / 357 | 209 | 276 / 253 | 253 / 244 | 181 |
+Nearly all of the sag is charge that the half-selected Q and QB nodes share
+with their X and XB nodes when CWL rises, and that their pull-ups then draw
+from the rail. Started from the quiet background, the column sags 0.78 mV at
+fs, 1.1 V, 0 C instead of 104.6 mV (doc/failures.md). The switch-off therefore
+lowers the rail only as far as that charge pulls it, and the quiet column,
+where the rail hardly drops, sets the write margin at fs. Over both backgrounds the
+assist is worth 1.06 times at fs, 0 C and 1.15 times at fs, 70 C at 1.1 V, and
+between 0.99 and 1.00 times at the other corners, against the 1.53 times that
+the cell's paper reports at 1.0 V. Over the loaded background alone it is
+worth 1.19 and 1.30 times at fs. The generator was not resized for a deeper
+drop, because a drop that needs shared charge cannot help a quiet column, and
+at sf, 0 C, the row's worst point, the margin is the same with and without the
+assist (238.5 mV). At 0.9 V and 0 C no level writes at ss or sf, with or
+without the assist, and the rail moves by under 1 mV there; the cause was not
+traced. 0.9 V lies outside the supply range, and the specification's 0.9 V row
+is at tt, 27 C.
 
-At fs the assist is worth 1.21 times at 0 C and 1.42 times at 70 C. Elsewhere
-the cell writes on its series pair alone, and the assist moves the worse side
-by 0.5 to 2% (17% at ff). At 0.9 V and 0 C the ss and sf cells do not settle
-within 7 ns of the window's end, with or without the assist. 0.9 V lies outside
-the supply range, and the specification's 0.9 V row is at tt, 27 C.
-
-On the present pair the sag stays between 104.6 and 136.9 mV at every
-crossing, inside the 100 to 250 mV aimed at (runs/crossings.md).
+The sag's row is judged without mismatch. Its lowest sample under mismatch was
+89.3 mV over 200 samples at fs, 1.1 V, 0 C (104.6 mV nominal) and 103.9 mV over
+100 samples at sf, 0 C (105.7 mV nominal), in the runs of the Mismatch section.
 
 After the window the dropped rail returns to VDDA through its switch, and the
 column-half-selected cells follow it through their pull-ups. At the slowest
@@ -320,6 +338,11 @@ mean - 3 sigma 138.9 mV and a lowest sample of 133.2 mV; at fs, 0 C it is
 164.0 mV and 174.0 mV. Before the column access was widened, 50 samples on
 the old pair gave 119.5 mV and 137.5 mV at fs, 0 C (doc/failures.md). The sag varied from 89.3 to 117.8 mV across the
 samples at fs, 0 C; its row is judged without mismatch.
+
+These runs were made on commits d49736b and a9be830, before the write margin
+took the quiet background too, so their write margins are over the loaded
+background alone. Without mismatch the quiet background lowers the worst
+margin from 244.9 to 212.7 mV at fs, 0 C and from 240.6 to 238.5 mV at sf, 0 C.
 
 ## Floorplan
 

@@ -93,6 +93,14 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Seen in: write_margin at fs on the first cut of the redrawn pair. The sag fell from 173.5 and 188.2 mV at 0 and 70 C to 103.9 and 117.1 mV, close to the 100 mV floor of its row. The old generator under the new pair gives the same figures (103.6 and 116.7 mV), so the generator's redraw did not cause it.
 - Cause, not fully isolated: the schematic pair sags 115.8 and 135.9 mV, so the old drawing added 32 to 59 mV through its wiring. In the old pair the VDDM columns ran beside CWL with 0.40 fF a pair (runs/recovery.md); in the new one the CWL and write bitline columns sit apart from them.
 - Outcome: longer pull-ups were not taken, because they lowered the sag further (94.3 mV at L = 0.35 um). With the 0.5 um column access the sag is 104.6 and 117.9 mV at fs and 105.7 and 114.6 mV at sf, inside the 100 to 250 mV of its row, and the write margin no longer needs a deep sag at fs.
+- Isolated later, on scratch copies of the write_margin deck at fs, 1.1 V, 0 C: with every X and XB of the 15 half-selected rows started equal to its cell instead of opposite, the sag of a write at full swing is 0.78 mV with the assist and 0.72 mV with the switches held on, against 104.6 and 44.4 mV. Nearly all of the sag is therefore the charge that the half-selected Q and QB nodes lose to their X and XB nodes when CWL rises, which the cells' pull-ups then draw from the rail. The switch-off itself draws almost nothing. It turns the 44.4 mV that this charge drops across the closed switch into a 104.6 mV fall of the floating rail, 60.2 mV more. On the old pair (commit 7d18450, same runs) the sag was 173.5 mV with the assist and 68.2 mV held on, 105.3 mV from the switch-off. The dense pair's extraction gives X 0.56 fF and XB 1.41 fF of wiring against 1.37 and 2.17 fF on the old pair, and its rail 1.07 fF a cell against 1.68 fF, so the shared charge fell more than the rail's capacitance did.
+- The sag row is met nominally. Under mismatch the sag's lowest sample was 89.3 mV over 200 samples at fs, 0 C (runs/mc_fs.md) and 103.9 mV over 100 samples at sf, 0 C (runs/mc_sf.md), against 104.6 and 105.7 mV nominal.
+
+## The write margin was measured over the background that helps the write
+
+- Seen in: the scratch runs above. With the column's X and XB nodes equal to their cells, the rail barely drops, and the write margin at fs, 1.1 V, 0 C was 212.7 mV (199.8 mV with the switches held on) against the 244.9 mV that write_margin reported over its loaded background.
+- Cause: write_margin started every half-selected row with X and XB opposite to its cell, the background that sags the rail most. That is the worst case for the hold of the half-selected cells and for the sag's ceiling, but the best case for the selected cell's write, since a deeper sag weakens the pull-up that the write must overcome.
+- Fix: write_margin bisects over both backgrounds (the deck's xshare = 1 and 0) and reports the worse. wm_mv fell from 244.9 to 212.7 mV at fs, 0 C and from 240.6 to 238.5 mV at sf, 0 C, the row's worst (signoff sim of write_margin at sf and fs, 0 and 70 C). The sag stays that of the loaded background. hold_colhalf keeps the loaded background, its worst.
 
 ## First cuts of the dense pair failed Magic's rules
 
