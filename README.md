@@ -41,23 +41,22 @@ Dropped-VDD Read for Power Reduction" (IEEE Transactions on VLSI Systems,
 ## Results
 
 The table below is spec/table.md of the `signoff run` made by `.ci/run` on a
-clean clone of commit a792229 on 2026-12-25, with an empty HOME. Both
-configurations ended SIGNOFF PASS with signoff/pending empty; the one row on
-it now, CI's CPU time, was added after the run (see below). The pair and
-the generator, the drawn core, are simulated from their extracted netlists in
-every bench; the periphery is still schematic with estimated wire loads, which
-is why signoff marks each transistor figure "on the schematic". doc/figures.md
-gives every figure of the run by corner.
+clean clone of commit 276c3d2 on 2026-12-25, with an empty HOME and nothing
+else running. Both configurations ended SIGNOFF PASS with signoff/pending
+empty. The pair and the generator, the drawn core, are simulated from their
+extracted netlists in every bench; the periphery is still schematic with
+estimated wire loads, which is why signoff marks each transistor figure "on
+the schematic". doc/figures.md gives every figure of the run by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Selected-cell write margin, sf 1.1 V, 0 and 70 C, extracted core (both kit skew corners) | at least 120 | 240.62 | mV | sf temp=0 | 240.62 | 403.91 | met on the schematic |
-| Column-half-selected hold margin with the write's rail drop, fs 1.1 V 70 C, mean - 3 sigma over mismatch (both kit skew corners) | at least 100 | 197.64 | mV | sf, 3sigma of 50 samples | 197.64 | 422.9 | met on the schematic |
+| Selected-cell write margin, sf 1.1 V, 0 and 70 C, extracted core (both kit skew corners) | at least 120 | 212.69 | mV | fs temp=0 | 212.69 | 384.57 | met on the schematic |
+| Column-half-selected hold margin with the write's rail drop, fs 1.1 V 70 C, mean - 3 sigma over mismatch (both kit skew corners) | at least 100 | 201.63 | mV | sf, 3sigma of 50 samples | 201.63 | 432.56 | met on the schematic |
 | Read access time, CLK rise to Q, ss 1.1 V 0 C, extracted core | at most 10 | 7.3307 | ns | ss | 7.3307 | 7.3307 | met on the schematic |
 | Both values written and read back on every word of the critical row and column at 25 MHz: wrong bits read | at most 0 | 0 |  | tt segment=1 | 0 | 0 | met on the schematic |
 | The same run: cells outside the written word that changed state (half-select flips) | at most 0 | 0 |  | tt segment=1 | 0 | 0 | met on the schematic |
 | Standby leakage of the array supply VDDA per bit, ff 1.3 V 70 C, schematic array | at most 2 | 0.94262 | nA | ff | 0.94262 | 0.94262 | met on the schematic |
-| Power from VDD and VDDA, random reads and writes at 25 MHz, tt 1.2 V 27 C, transistors | at most 70 | 24.154 | uW | tt | 24.154 | 24.154 | met on the schematic |
+| Power from VDD and VDDA, random reads and writes at 25 MHz, tt 1.2 V 27 C, transistors | at most 70 | 24.51 | uW | tt | 24.51 | 24.51 | met on the schematic |
 | Real-number SystemVerilog model against transistor read access time, at each corner | at most 15 | 1.81 | % | ss | 1.01 | 1.81 | met on the schematic |
 | Whole array writes and reads a checkerboard and its inverse at 25 MHz, tt 1.2 V 27 C: wrong bits | at most 0 | 0 |  | tt segment=1 | 0 | 0 | met on the schematic |
 | Self-checking bench around the model, and the reset test in Icarus: failed checks and unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -74,40 +73,41 @@ gives every figure of the run by corner.
 | Read access time of the real-number model, CLK rise to Q, ss 1.1 V 0 C, parameterised from block runs | at most 10 | 7.244 | ns | ss | 7.244 | 7.244 | met on the schematic |
 | Rail sag of the differential-VDD assist in a write of each value, 1.1 V, 0 and 70 C (both kit skew corners) | at least 100, at most 250 | 104.56 | mV | fs temp=0 | 104.56 | 117.85 | met on the schematic |
 
-The pair was redrawn dense (10.30 x 3.365 um, 17.3 um2 a bit, from 12.91 x
-6.485 um) and its column access devices widened to 0.5 um. Each row's worst
-figure before, in the CI run on commit 0a5bb88 on the old pair, and after, in
-the run above:
+Each row's worst figure in three CI runs: on the old pair (commit 0a5bb88), on
+the dense pair before the changes below (commit a792229), and in the run
+above. Since a792229 write_margin bisects over a quiet column as well as the
+loaded one, hold_colhalf draws its butterfly cell's mismatch in a circuit of
+its own, and power runs the trapezoidal method (doc/design_review.rst, R16 and
+D3; runs/simulator_settings.md).
 
-| Row | Limit | Before: worst (where) | After: worst (where) | Unit |
-|---|---|---|---|---|
-| Selected-cell write margin, sf 1.1 V, 0 and 70 C, extracted core (both kit skew corners) | at least 120 | 216.99 (sf temp=0) | 240.62 (sf temp=0) | mV |
-| Column-half-selected hold margin with the write's rail drop, fs 1.1 V 70 C, mean - 3 sigma over mismatch (both kit skew corners) | at least 100 | 149.97 (sf, 3sigma of 50 samples) | 197.64 (sf, 3sigma of 50 samples) | mV |
-| Read access time, CLK rise to Q, ss 1.1 V 0 C, extracted core | at most 10 | 9.0164 (ss) | 7.3307 (ss) | ns |
-| Both values written and read back on every word of the critical row and column at 25 MHz: wrong bits read | at most 0 | 0 (tt segment=1) | 0 (tt segment=1) |  |
-| The same run: cells outside the written word that changed state (half-select flips) | at most 0 | 0 (tt segment=1) | 0 (tt segment=1) |  |
-| Standby leakage of the array supply VDDA per bit, ff 1.3 V 70 C, schematic array | at most 2 | 0.85678 (ff) | 0.94262 (ff) | nA |
-| Power from VDD and VDDA, random reads and writes at 25 MHz, tt 1.2 V 27 C, transistors | at most 70 | 25.553 (tt) | 24.154 (tt) | uW |
-| Real-number SystemVerilog model against transistor read access time, at each corner | at most 15 | 1.49 (fs) | 1.81 (ss) | % |
-| Whole array writes and reads a checkerboard and its inverse at 25 MHz, tt 1.2 V 27 C: wrong bits | at most 0 | 0 (tt segment=1) | 0 (tt segment=1) |  |
-| Self-checking bench around the model, and the reset test in Icarus: failed checks and unknown outputs | at most 0 | 0 (tt) | 0 (tt) |  |
-| Controller through the kit's OpenROAD flow: worst setup slack at slow and fast corners, 5% derate | at least 0 | 3.1675 (tt) | 2.7395 (tt) | ns |
-| The same flow: worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.2225 (tt) | 0.2003 (tt) | ns |
-| The same flow: routing and design-rule violations after detailed routing | at most 0 | 0 (tt) | 0 (tt) |  |
-| Whole-array checkerboard at 1.0 V, ss, 0 C | at most 0 | 0 (ss segment=1 temp=0 vdd=1.0) | 0 (ss segment=1 temp=0 vdd=1.0) |  |
-| Selected-cell write margin at 0.9 V, tt, 27 C | at least 60 | 66.797 (tt temp=27 vdd=0.9) | 70.312 (tt temp=27 vdd=0.9) | mV |
-| Setup 10 ns and hold 2 ns on A, D, CEN and WEN at 25 MHz: wrong bits read or written, and flips | at most 0 | 0 (tt) | 0 (tt) |  |
-| Standby run, each of all 0, all 1 and checkerboard: cells that changed state | at most 0 | 0 (ff) | 0 (ff) |  |
-| Read access run: wrong bits written or read, and flips | at most 0 | 0 (ss) | 0 (ss) |  |
-| Power run of random reads and writes: wrong bits written or read, and flips | at most 0 | 0 (tt) | 0 (tt) |  |
-| The same setup and hold at ss, 1.0 V, 0 C, where the checkerboard's stretch row runs | at most 0 | 0 (ss temp=0 vdd=1.0) | 0 (ss temp=0 vdd=1.0) |  |
-| Read access time of the real-number model, CLK rise to Q, ss 1.1 V 0 C, parameterised from block runs | at most 10 | 9.006 (ss) | 7.244 (ss) | ns |
-| Rail sag of the differential-VDD assist in a write of each value, 1.1 V, 0 and 70 C (both kit skew corners) | at least 100, at most 250 | 203.7 (sf temp=70) | 104.56 (fs temp=0) | mV |
+| Row | Limit | Old pair, 0a5bb88 | Dense pair, a792229 | This run, 276c3d2 | Unit |
+|---|---|---|---|---|---|
+| Selected-cell write margin, sf 1.1 V, 0 and 70 C, extracted core (both kit skew corners) | at least 120 | 216.99 (sf temp=0) | 240.62 (sf temp=0) | 212.69 (fs temp=0) | mV |
+| Column-half-selected hold margin with the write's rail drop, fs 1.1 V 70 C, mean - 3 sigma over mismatch (both kit skew corners) | at least 100 | 149.97 (sf, 3sigma of 50 samples) | 197.64 (sf, 3sigma of 50 samples) | 201.63 (sf, 3sigma of 50 samples) | mV |
+| Read access time, CLK rise to Q, ss 1.1 V 0 C, extracted core | at most 10 | 9.0164 (ss) | 7.3307 (ss) | 7.3307 (ss) | ns |
+| Both values written and read back on every word of the critical row and column at 25 MHz: wrong bits read | at most 0 | 0 (tt segment=1) | 0 (tt segment=1) | 0 (tt segment=1) |  |
+| The same run: cells outside the written word that changed state (half-select flips) | at most 0 | 0 (tt segment=1) | 0 (tt segment=1) | 0 (tt segment=1) |  |
+| Standby leakage of the array supply VDDA per bit, ff 1.3 V 70 C, schematic array | at most 2 | 0.85678 (ff) | 0.94262 (ff) | 0.94262 (ff) | nA |
+| Power from VDD and VDDA, random reads and writes at 25 MHz, tt 1.2 V 27 C, transistors | at most 70 | 25.553 (tt) | 24.154 (tt) | 24.51 (tt) | uW |
+| Real-number SystemVerilog model against transistor read access time, at each corner | at most 15 | 1.49 (fs) | 1.81 (ss) | 1.81 (ss) | % |
+| Whole array writes and reads a checkerboard and its inverse at 25 MHz, tt 1.2 V 27 C: wrong bits | at most 0 | 0 (tt segment=1) | 0 (tt segment=1) | 0 (tt segment=1) |  |
+| Self-checking bench around the model, and the reset test in Icarus: failed checks and unknown outputs | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) |  |
+| Controller through the kit's OpenROAD flow: worst setup slack at slow and fast corners, 5% derate | at least 0 | 3.1675 (tt) | 2.7395 (tt) | 2.7395 (tt) | ns |
+| The same flow: worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.2225 (tt) | 0.2003 (tt) | 0.2003 (tt) | ns |
+| The same flow: routing and design-rule violations after detailed routing | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) |  |
+| Whole-array checkerboard at 1.0 V, ss, 0 C | at most 0 | 0 (ss segment=1 temp=0 vdd=1.0) | 0 (ss segment=1 temp=0 vdd=1.0) | 0 (ss segment=1 temp=0 vdd=1.0) |  |
+| Selected-cell write margin at 0.9 V, tt, 27 C | at least 60 | 66.797 (tt temp=27 vdd=0.9) | 70.312 (tt temp=27 vdd=0.9) | 70.312 (tt temp=27 vdd=0.9) | mV |
+| Setup 10 ns and hold 2 ns on A, D, CEN and WEN at 25 MHz: wrong bits read or written, and flips | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) |  |
+| Standby run, each of all 0, all 1 and checkerboard: cells that changed state | at most 0 | 0 (ff) | 0 (ff) | 0 (ff) |  |
+| Read access run: wrong bits written or read, and flips | at most 0 | 0 (ss) | 0 (ss) | 0 (ss) |  |
+| Power run of random reads and writes: wrong bits written or read, and flips | at most 0 | 0 (tt) | 0 (tt) | 0 (tt) |  |
+| The same setup and hold at ss, 1.0 V, 0 C, where the checkerboard's stretch row runs | at most 0 | 0 (ss temp=0 vdd=1.0) | 0 (ss temp=0 vdd=1.0) | 0 (ss temp=0 vdd=1.0) |  |
+| Read access time of the real-number model, CLK rise to Q, ss 1.1 V 0 C, parameterised from block runs | at most 10 | 9.006 (ss) | 7.244 (ss) | 7.244 (ss) | ns |
+| Rail sag of the differential-VDD assist in a write of each value, 1.1 V, 0 and 70 C (both kit skew corners) | at least 100, at most 250 | 203.7 (sf temp=70) | 104.56 (fs temp=0) | 104.56 (fs temp=0) | mV |
 
-The sag's worst figure is now the one nearest its floor, where before it was
-the one nearest its ceiling. Mismatch, crossings and recovery runs made
-outside CI are in runs/mc_fs.md, runs/mc_sf.md, runs/crossings.md and
-runs/recovery.md.
+Mismatch, crossings and recovery runs made outside CI are in runs/mc_fs.md,
+runs/mc_sf.md, runs/crossings.md and runs/recovery.md, and the assist's table
+in runs/assist.md.
 
 ## Use
 
@@ -118,8 +118,9 @@ and a missing tool or kit stops it with one line naming what is missing.
 - `make typ` runs the main job: the whole array writes and reads a checkerboard
   and its inverse at 25 MHz, 1.2 V, 27 C, in four segments at once. It prints
   the state of the runs every half minute and ends with the error count and
-  PASS or FAIL. On a clean clone with an empty HOME it took 515 s on 8 cores
-  and 32 CPU-minutes (commit 405b4b2), and its last line was
+  PASS or FAIL. On a clean clone of commit b893c6f (the dense pair) with an
+  empty HOME and nothing else running it took 424 s on 8 cores and 27.0
+  CPU-minutes, with a progress line every 30 s, and its last line was
   `typ: checkerboard.errors = 0 (at most 0) in 4 of 4 runs (...): PASS`.
   signoff's own lines above it also print the 1.0 V stretch row, which here is
   judged at the typical conditions that make typ sets, not at 1.0 V.
@@ -152,18 +153,33 @@ off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
 A whole-macro ngspice run holds about 3.3 GB, so `make test` runs as many at a
 time as there are cores or 3.6 GB of available memory, whichever is fewer
 (`JOBS`), and prints the CPU time of each bench at the end. The last CI run,
-on a clean clone of commit a792229 with an empty HOME and nothing else running
-(SIGNOFF PASS for both configurations, every figure equal to the run above),
-took 2579 s on 8 cores and 215.7 CPU-minutes in all (bash's `times` over
-everything `.ci/run` started). That is over the 200 CPU-minutes that CI may
-take, and stands on signoff/pending. Of these, signoff's runs took 209.1
-(checkerboard 64.6 with its 1.0 V stretch segments, critical 60.0,
-hold_colhalf 29.4, model 16.1, setup_hold 14.0, power 7.5, write_margin 4.5,
-the four faults 8.8, read_access 2.4, standby 1.7), and the controller's flow,
-pytest, synthesis and the drawing the rest. On the old pair (commit 711f183)
-CI took 189.1 CPU-minutes and 2282 s (checkerboard 61.0, critical 47.9,
-hold_colhalf 24.2, model 13.5, setup_hold 12.9). The simulator settings are
-unchanged.
+on a clean clone of commit 276c3d2 with an empty HOME and nothing else running
+(SIGNOFF PASS for both configurations, the run of the table above), took
+2122 s on 8 cores and 166.0 CPU-minutes in all (bash's `times` over everything
+`.ci/run` started), inside the 200 CPU-minutes that CI may take. signoff's
+runs took 160.1 of them, by bench in CPU-minutes:
+
+| bench | a792229 | 276c3d2 |
+|---|---|---|
+| checkerboard, with its 1.0 V stretch segments | 64.6 | 52.6 |
+| critical | 60.0 | 43.7 |
+| model | 16.1 | 14.2 |
+| setup_hold | 14.0 | 11.9 |
+| hold_colhalf | 29.4 | 11.3 |
+| write_margin | 4.5 | 8.4 |
+| power | 7.5 | 4.1 |
+| read_access | 2.4 | 2.1 |
+| standby | 1.7 | 1.5 |
+| the four faults | 8.8 | 10.1 |
+| tile | 0.2 | 0.2 |
+| all of signoff's runs | 209.1 | 160.1 |
+| CI in all | 215.7 | 166.0 |
+
+The controller's flow, pytest, synthesis and the drawing take the rest.
+critical and checkerboard run a relative tolerance of 2e-3, hold_colhalf its
+butterflies on a circuit of the lone cell, and power the trapezoidal method;
+write_margin doubled its trials for the quiet background, and its fault with
+it (runs/simulator_settings.md).
 
 ## Layout of the repository
 

@@ -83,7 +83,7 @@ kit's latches, whose pull-ups are high-Vt devices, missed the low phase at
 | clock period, low and high phase | 40 ns, 20 ns each | specification |
 | input setup to CLK rise (A, D, CEN, WEN) | 10 ns | setup_hold bench at every corner, inputs valid only from 10 ns before to 2 ns after the rise and inverted outside |
 | input hold after CLK rise | 2 ns | the same bench |
-| read access, CLK rise to Q | 7.33 ns at ss, 1.1 V, 0 C, after a read of the other value (at most 10 ns); every corner under Figures | read_access and model benches in the CI run on a792229 |
+| read access, CLK rise to Q | 7.33 ns at ss, 1.1 V, 0 C, after a read of the other value (at most 10 ns); every corner under Figures | read_access and model benches in the CI run on 276c3d2 |
 | Q after a read | held until the next read; writes and deselected cycles leave it | dout keeper |
 | CEN around RSTN release | high from the release through the first CLK rise after it | controller design |
 
@@ -184,7 +184,7 @@ half-selected cell on a weak pull-up at sf. Every skew row runs at both.
 
 ## Figures
 
-From the `signoff run` of CI (`.ci/run` on a clean clone of commit a792229,
+From the `signoff run` of CI (`.ci/run` on a clean clone of commit 276c3d2,
 2026-12-25, SIGNOFF PASS), on the dense pair. Every transistor bench simulates the extracted pair
 and generator with the periphery as schematic with estimated wire loads, which
 is why signoff marks its figures "on the schematic". doc/figures.md lists
@@ -195,15 +195,15 @@ every figure of that run by row and corner, with what it was simulated on.
 | read access, CLK rise to Q | 7.33 ns | ss, 1.1 V, 0 C, far word (15, 3) | at most 10 ns | transistors |
 | read access of the model | 7.24 ns | ss, 1.1 V, 0 C | at most 10 ns (project row) | model |
 | model against transistors, read access | 1.01, 1.81, 1.34, 1.76 and 1.29 % | tt, ss, ff, sf, fs | at most 15 % | model and transistors |
-| write margin, low write bitline level | 245 mV at 0 C, 277 mV at 70 C | fs (slow nMOS, fast pMOS), 1.1 V | at least 120 mV | transistors |
-| write margin | 241 mV at 0 C, 404 mV at 70 C | sf (fast nMOS, slow pMOS), 1.1 V | at least 120 mV | transistors |
+| write margin, low write bitline level, worse of the loaded and the quiet column | 213 mV at 0 C, 241 mV at 70 C | fs (slow nMOS, fast pMOS), 1.1 V | at least 120 mV | transistors |
+| write margin | 238 mV at 0 C, 385 mV at 70 C | sf (fast nMOS, slow pMOS), 1.1 V | at least 120 mV | transistors |
 | rail sag of a write | 104.6 to 117.9 mV | sf and fs, 1.1 V, 0 and 70 C | 100 to 250 mV (project row) | transistors |
-| column-half-selected hold margin, mean - 3 sigma over 50 samples | 198 mV at sf, 287 mV at fs | 1.1 V, 70 C | at least 100 mV | transistors |
+| column-half-selected hold margin, mean - 3 sigma over 50 samples | 202 mV at sf, 280 mV at fs | 1.1 V, 70 C | at least 100 mV | transistors |
 | critical row and column | 0 wrong reads, 0 flips | every corner, two segments each | 0 | transistors |
 | setup 10 ns, hold 2 ns, routed controller | 0 errors | every corner, and ss at 1.0 V, 0 C | 0 (project rows) | transistors |
 | checkerboard and inverse | 0 errors | tt, 1.2 V, 27 C | 0 | transistors |
 | standby leakage of VDDA | 0.94 nA a bit | ff, 1.3 V, 70 C | at most 2 nA | transistors |
-| power, random reads and writes | 24.2 uW | tt, 1.2 V, 27 C, 25 MHz | at most 70 uW | transistors |
+| power, random reads and writes | 24.5 uW | tt, 1.2 V, 27 C, 25 MHz | at most 70 uW | transistors |
 | logic bench and reset test | 0 failures | Icarus, RTL and mapped controller | 0 | logic |
 | controller flow | setup slack 2.74 ns, hold slack 0.20 ns, 0 violations | kit Liberty, ss 1.28 V and ff 1.95 V, -40 C, 5% derate | at least 0, at least 0, 0 | routed controller |
 | checkerboard at 1.0 V (stretch) | 0 errors in all four segments | ss, 1.0 V, 0 C | 0 | transistors |

@@ -100,7 +100,7 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 - Seen in: the scratch runs above. With the column's X and XB nodes equal to their cells, the rail barely drops, and the write margin at fs, 1.1 V, 0 C was 212.7 mV (199.8 mV with the switches held on) against the 244.9 mV that write_margin reported over its loaded background.
 - Cause: write_margin started every half-selected row with X and XB opposite to its cell, the background that sags the rail most. That is the worst case for the hold of the half-selected cells and for the sag's ceiling, but the best case for the selected cell's write, since a deeper sag weakens the pull-up that the write must overcome.
-- Fix: write_margin bisects over both backgrounds (the deck's xshare = 1 and 0) and reports the worse. wm_mv fell from 244.9 to 212.7 mV at fs, 0 C and from 240.6 to 238.5 mV at sf, 0 C, the row's worst (signoff sim of write_margin at sf and fs, 0 and 70 C). The sag stays that of the loaded background. hold_colhalf keeps the loaded background, its worst.
+- Fix: write_margin bisects over both backgrounds (the deck's xshare = 1 and 0) and reports the worse. In CI on 276c3d2 wm_mv fell from 244.9 to 212.7 mV at fs, 0 C, now the row's worst, and from 240.6 to 238.5 mV at sf, 0 C. The sag stays that of the loaded background. hold_colhalf keeps the loaded background, its worst.
 
 ## First cuts of the dense pair failed Magic's rules
 
@@ -125,5 +125,7 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 
 - Seen in: `.ci/run` on a clean clone of commit a792229 with an empty HOME and nothing else running: SIGNOFF PASS for both configurations in 2579 s, but 215.7 CPU-minutes against the 200 that CI may take. A first run on d49736b, made while a niced mismatch run shared the machine, gave 215.3.
 - Every bench grew against the old pair's run on 711f183 (189.1 CPU-minutes): critical 60.0 from 47.9, checkerboard 64.6 from 61.0, hold_colhalf 29.4 from 24.2, model 16.1 from 13.5, setup_hold 14.0 from 12.9.
-- Cause: not isolated. The dense pair's extraction holds 26 transistors, the read pMOS and each write access device being drawn in two fingers.
-- Not mended yet: a change of simulator settings has to be validated against today's states and access times (within 2%, recorded in runs/) before it is taken, and that was not done. The row stands on signoff/pending.
+- Cause, from one segment of critical timed on the netlists of both pairs (runs/simulator_settings.md): the dense pair's extraction holds 26 kit MOSFETs against 22, because the read pMOS and each row write access device are drawn in two fingers. That is 512 more in the array and 2560 more equations, and each iteration's device evaluation took 11 to 13% longer, with the same time steps and iterations. hold_colhalf spent half of every run solving the static column at each point of its butterfly ramps.
+- Tried and not taken: merging each device's fingers into one device of their total width saved about 5%, but it raised read access at ss by 1.7% and the write margin at fs, 0 C by 15 mV, since one wide device is not two narrow fingers to the kit's binned models.
+- Fix: critical and checkerboard run a relative tolerance of 2e-3 (17% less at tt and 8% at ss, the same states at every check), hold_colhalf runs its butterflies on a circuit of the lone cell (6.6 s a run against 14.9 s), and power runs the trapezoidal method with bypass (40% less, 1.5% more power), each validated in runs/simulator_settings.md.
+- Result: `.ci/run` on a clean clone of 276c3d2 took 2122 s and 166.0 CPU-minutes in all (checkerboard 52.6, critical 43.7, model 14.2, setup_hold 11.9, hold_colhalf 11.3, write_margin 8.4 with its doubled trials, the faults 10.1, power 4.1). The row left signoff/pending.

@@ -1,15 +1,15 @@
-Written by tools/figures_table.py from spec/values.csv of the CI run (.ci/run) on a clean clone of commit a792229, 2026-12-25; do not edit by hand.
+Written by tools/figures_table.py from spec/values.csv of the CI run (.ci/run) on a clean clone of commit 276c3d2, 2026-12-25; do not edit by hand.
 
 | row | where | value | unit | simulated on |
 |---|---|---|---|---|
-| write_margin | sf temp=0 | 240.625 | mV | transistors, extracted core, schematic periphery |
-| write_margin | sf temp=70 | 403.907 | mV | transistors, extracted core, schematic periphery |
-| write_margin | fs temp=0 | 244.921 | mV | transistors, extracted core, schematic periphery |
-| write_margin | fs temp=70 | 277.149 | mV | transistors, extracted core, schematic periphery |
-| hold_colhalf | fs, 3sigma of 50 samples, mean - 3 sigma | 286.994 | mV | transistors, extracted core, schematic periphery |
-| hold_colhalf | fs, 3sigma of 50 samples, mean + 3 sigma | 422.896 | mV | transistors, extracted core, schematic periphery |
-| hold_colhalf | sf, 3sigma of 50 samples, mean - 3 sigma | 197.639 | mV | transistors, extracted core, schematic periphery |
-| hold_colhalf | sf, 3sigma of 50 samples, mean + 3 sigma | 345.671 | mV | transistors, extracted core, schematic periphery |
+| write_margin | sf temp=0 | 238.476 | mV | transistors, extracted core, schematic periphery |
+| write_margin | sf temp=70 | 384.57 | mV | transistors, extracted core, schematic periphery |
+| write_margin | fs temp=0 | 212.695 | mV | transistors, extracted core, schematic periphery |
+| write_margin | fs temp=70 | 240.625 | mV | transistors, extracted core, schematic periphery |
+| hold_colhalf | fs, 3sigma of 50 samples, mean - 3 sigma | 280.133 | mV | transistors, extracted core, schematic periphery |
+| hold_colhalf | fs, 3sigma of 50 samples, mean + 3 sigma | 432.564 | mV | transistors, extracted core, schematic periphery |
+| hold_colhalf | sf, 3sigma of 50 samples, mean - 3 sigma | 201.632 | mV | transistors, extracted core, schematic periphery |
+| hold_colhalf | sf, 3sigma of 50 samples, mean + 3 sigma | 345.593 | mV | transistors, extracted core, schematic periphery |
 | read_access | ss | 7.3307 | ns | transistors, extracted core, schematic periphery |
 | critical_reads | tt segment=1 | 0 |  | transistors, extracted core, schematic periphery |
 | critical_reads | tt segment=2 | 0 |  | transistors, extracted core, schematic periphery |
@@ -32,7 +32,7 @@ Written by tools/figures_table.py from spec/values.csv of the CI run (.ci/run) o
 | critical_flips | fs segment=1 | 0 |  | transistors, extracted core, schematic periphery |
 | critical_flips | fs segment=2 | 0 |  | transistors, extracted core, schematic periphery |
 | standby_leak | ff | 0.942617 | nA | transistors, extracted core, schematic periphery |
-| power | tt | 24.1535 | uW | transistors, extracted core, schematic periphery |
+| power | tt | 24.5103 | uW | transistors, extracted core, schematic periphery |
 | model_tacc | tt | 1.01 | % | model against transistors, extracted core |
 | model_tacc | ss | 1.81 | % | model against transistors, extracted core |
 | model_tacc | ff | 1.34 | % | model against transistors, extracted core |
