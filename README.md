@@ -42,8 +42,9 @@ Dropped-VDD Read for Power Reduction" (IEEE Transactions on VLSI Systems,
 
 The table below is spec/table.md of the `signoff run` made by `.ci/run` on a
 clean clone of commit 276c3d2 on 2026-12-25, with an empty HOME and nothing
-else running. Both configurations ended SIGNOFF PASS with signoff/pending
-empty. The pair and the generator, the drawn core, are simulated from their
+else running. Both configurations ended SIGNOFF PASS. signoff/pending then
+held only the project's own row on CI's CPU time, which this run met and which
+was then removed. The pair and the generator, the drawn core, are simulated from their
 extracted netlists in every bench; the periphery is still schematic with
 estimated wire loads, which is why signoff marks each transistor figure "on
 the schematic". doc/figures.md gives every figure of the run by corner.
