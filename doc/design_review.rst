@@ -252,7 +252,7 @@ from reading the dense pair's figures against the datasheet and its benches.
    * - R14
      - The assist table, its plot and its sentence on the assist's worth were all made on the old pair. On the dense pair the sag fell from 173.5 to 104.6 mV at fs, 1.1 V, 0 C, 4.6 mV above its row's floor, and a scratch run gave the assist a worth of 1.19 times there against the paper's 1.53.
      - moderate
-     - make assist reruns the table at every corner on the final pair (runs/assist.md), and the datasheet's table, plot and sentence come from it. Started with X and XB equal to their cells, the column sags 0.78 mV instead of 104.6 mV, so nearly all of the sag is the charge that the half-selected cells share with their X and XB nodes, and the switch-off adds 60.2 mV of it (doc/failures.md). The generator is not resized: at sf the assist moves the write margin by 2 mV at most, and on a quiet column, the write's worst background, the rail hardly drops at all, so a deeper drop of the same generator buys little where the margin is lowest. The column-half hold's room (197.6 mV against 100 mV) stays unused.
+     - make assist reruns the table at every corner on the final pair (runs/assist.md), and the datasheet's table, plot and sentence come from it. Started with X and XB equal to their cells, the column sags 0.78 mV instead of 104.6 mV, so nearly all of the sag is the charge that the half-selected cells share with their X and XB nodes, and the switch-off adds 60.2 mV of it (doc/failures.md). The generator is not resized: at sf, 0 C the worst write margin is 238.5 mV with and without the assist (2.1 mV apart over the loaded column alone), and on a quiet column, the write's worst background, the rail hardly drops at all, so a deeper drop of the same generator buys little where the margin is lowest. The column-half hold's room (197.6 mV against 100 mV) stays unused.
      - make assist (runs/assist.md); write_margin and rail_sag at sf and fs
    * - R15
      - doc/butterfly.png, doc/read.png and doc/write_trip.png were drawn from the old pair, and the read plot's caption gave 9.0 and 8.4 ns where CI gives 7.33 and 7.23 ns. make typ printed its progress every five minutes, where the README says every half minute.

@@ -129,3 +129,9 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Tried and not taken: merging each device's fingers into one device of their total width saved about 5%, but it raised read access at ss by 1.7% and the write margin at fs, 0 C by 15 mV, since one wide device is not two narrow fingers to the kit's binned models.
 - Fix: critical and checkerboard run a relative tolerance of 2e-3 (17% less at tt and 8% at ss, the same states at every check), hold_colhalf runs its butterflies on a circuit of the lone cell (6.6 s a run against 14.9 s), and power runs the trapezoidal method with bypass (40% less, 1.5% more power), each validated in runs/simulator_settings.md.
 - Result: `.ci/run` on a clean clone of 276c3d2 took 2122 s and 166.0 CPU-minutes in all (checkerboard 52.6, critical 43.7, model 14.2, setup_hold 11.9, hold_colhalf 11.3, write_margin 8.4 with its doubled trials, the faults 10.1, power 4.1). The row left signoff/pending.
+
+## The lone cell's circuit did not load
+
+- Seen in: the first runs of hold_colhalf with its butterflies on a second circuit. A nominal run made by hand worked, but every mismatch sample under signoff stopped with "unknown subckt ... inibit_bitcell", and an earlier cut wrote an empty circuit.
+- Causes: signoff writes into a run's cells.spice only the cells that the deck places, and the column deck no longer places a lone bitcell. The hand run had used a cells.spice from before the change. The earlier cut built the circuit with sed inside ngspice's `shell`, where ngspice took the `$` of the pattern as one of its own variables.
+- Fix: tools/lone_cell.py writes the circuit, the run's header followed by the bitcell's schematic by path and benches/butterfly.inc, and fails on a deck without the header's end or a missing file, so ngspice then stops on the missing circuit.
