@@ -262,8 +262,8 @@ from reading the dense pair's figures against the datasheet and its benches.
    * - R16
      - write_margin started every half-selected row with X and XB opposite to its cell, the background of the deepest sag. That helps the write: at fs, 1.1 V, 0 C a quiet column (X and XB equal to their cells) gave 212.7 mV against the 244.9 mV reported.
      - moderate
-     - write_margin bisects over both backgrounds and reports the worse, and the sag stays that of the loaded one. The row is still met: its worst is 212.7 mV at fs, 0 C in CI on 276c3d2, where it was 240.6 mV at sf, 0 C over the loaded background alone. The mismatch runs of runs/mc_fs.md and runs/mc_sf.md were made before this and were not rerun.
-     - write_margin at sf and fs; tests/test_write_trip.py
+     - write_margin bisects over both backgrounds and reports the worse, and the sag stays that of the loaded one. The row is still met: its worst is 212.7 mV at fs, 0 C in CI on 276c3d2, where it was 240.6 mV at sf, 0 C over the loaded background alone. The mismatch runs of runs/mc_fs.md and runs/mc_sf.md were made before this. 50 samples at 0 C over both backgrounds give mean - 3 sigma 133.2 mV at fs and 137.7 mV at sf (runs/mc_write_quiet.md), against 164.6 and 141.5 mV over the loaded background alone, so the aim of 120 mV still holds; the 70 C points were not rerun.
+     - write_margin at sf and fs; tests/test_write_trip.py; runs/mc_write_quiet.md
    * - D3
      - New rows and extraction could overrun CI's 200 CPU-minutes.
      - serious

@@ -343,6 +343,18 @@ These runs were made on commits d49736b and a9be830, before the write margin
 took the quiet background too, so their write margins are over the loaded
 background alone. Without mismatch the quiet background lowers the worst
 margin from 244.9 to 212.7 mV at fs, 0 C and from 240.6 to 238.5 mV at sf, 0 C.
+Over both backgrounds, 50 samples at 0 C on commit 276c3d2 (runs/mc_write_quiet.md)
+give:
+
+| figure | fs, 1.1 V, 0 C | sf, 1.1 V, 0 C |
+|---|---|---|
+| write margin, worse of both backgrounds: mean, sigma | 200.3 mV, 22.4 mV | 221.9 mV, 28.1 mV |
+| mean - 3 sigma, lowest sample | 133.2 mV, 161.1 mV | 137.7 mV, 148.2 mV |
+| the same 50 samples over the loaded background alone | 164.6 mV, 189.1 mV | 141.5 mV, 150.4 mV |
+
+The aim of 120 mV is met at both, and the worst corner under mismatch is now
+fs at 0 C. The quiet background is the worse one in 50 of 50 samples at fs and
+49 of 50 at sf. The 70 C points and the hold margins were not rerun.
 
 ## Floorplan
 
