@@ -33,3 +33,26 @@ each, the slowest being ss, 1.1 V, 0 C.
 
 The table of the old pair (commit 287830f, without the two whole-macro benches) had write margins of 208.4
 to 538.3 mV, sags of 177.6 to 254.5 mV and column-half holds of 231.3 to 373.7 mV.
+
+## Write margin over both backgrounds
+
+After write_margin took the quiet background as well as the loaded one (commit 276c3d2), the bench was
+run again at every crossing:
+
+    python3 tools/crossings_config.py runs/crossings.toml signoff/inibit.toml -o build/crossings.toml
+    signoff sim build/crossings.toml write_margin --samples 0 -j 7 --out build/cross_wm
+
+Worse of writing 0 and 1, in mV; the sag is unchanged, since it is taken over the loaded background.
+
+| crossing | process, supply, temperature | loaded background | quiet background | write margin, worse of both | rail sag (mV) |
+|---|---|---|---|---|---|
+| ss_cold | ss, 1.1 V, 0 C | 219.1 | 217.0 | 217.0 | 105.8 |
+| ff_hot_low | ff, 1.1 V, 70 C | 371.7 | 333.0 | 333.0 | 112.1 |
+| ff_hot_high | ff, 1.3 V, 70 C | 482.4 | 441.8 | 441.8 | 136.9 |
+| fs_cold | fs, 1.1 V, 0 C | 244.9 | 212.7 | 212.7 | 104.6 |
+| fs_hot | fs, 1.1 V, 70 C | 277.1 | 240.6 | 240.6 | 117.9 |
+| sf_cold | sf, 1.1 V, 0 C | 240.6 | 238.5 | 238.5 | 105.7 |
+| sf_hot | sf, 1.1 V, 70 C | 403.9 | 384.6 | 384.6 | 114.6 |
+
+The quiet background is the worse at every crossing, and the lowest margin is now 212.7 mV at fs, 1.1 V,
+0 C. The other columns of the table above were not rerun.
