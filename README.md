@@ -191,7 +191,7 @@ it (runs/simulator_settings.md).
 | flow/ | the controller's OpenROAD flow: script, ORFS configuration, constraints and step hooks |
 | benches/ | plain ngspice decks, one a figure of the specification; benches/model/ holds the stage decks, the whole-macro read and the Icarus testbench of the model bench |
 | layout/ | the gdstk scripts that draw the pair (pair.py), the generator (dvdd.py) and the tile (tile.py) into build/gds/, over the shared primitives of draw.py |
-| tools/ | measurement code (noise margin, write trip, access time, state check), the stimulus generator, the model bench (model_bench.py, results in runs/model_tacc.md) and the logic bench's runner |
+| tools/ | measurement code (noise margin, write trip, access time, state check), the stimulus generator, the model bench (model_bench.py, results in runs/model_tacc.md), the logic bench's runner, the writer of hold_colhalf's lone-cell circuit (lone_cell.py) and the report tables of make assist, make recovery and CI's CPU time |
 | tests/ | pytest tests; tests/logic holds the Icarus benches, tests/cases inputs the project writes itself, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review and design failures |

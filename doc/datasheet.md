@@ -264,7 +264,7 @@ their cells, and the quiet one, where each starts equal to its cell. The table
 gives it with the assist and with the generator's switches held on (the bench's
 `assist = 0`, which ties the generators' CWL inputs to ground), on the extracted
 core without mismatch. It is runs/assist.md, written by `make assist` on commit
-0ab8819. Figures are writing 0 / writing 1 in mV, and the rail sag of a write
+5e4a9b7. Figures are writing 0 / writing 1 in mV, and the rail sag of a write
 at full swing over the loaded background in mV.
 
 | corner | temp (C) | VDD (V) | assist, loaded | assist, quiet | held on, loaded | held on, quiet | worst, assist | worst, held on | worth | sag, assist | sag, held on |
@@ -295,8 +295,7 @@ between 0.99 and 1.00 times at the other corners, against the 1.53 times that
 the cell's paper reports at 1.0 V. Over the loaded background alone it is
 worth 1.19 and 1.30 times at fs. The generator was not resized for a deeper
 drop, because a drop that needs shared charge cannot help a quiet column, and
-at sf, 0 C, the row's worst point, the margin is the same with and without the
-assist (238.5 mV). At 0.9 V and 0 C no level writes at ss or sf, with or
+at sf, 0 C the margin is the same with and without the assist (238.5 mV). At 0.9 V and 0 C no level writes at ss or sf, with or
 without the assist, and the rail moves by under 1 mV there; the cause was not
 traced. 0.9 V lies outside the supply range, and the specification's 0.9 V row
 is at tt, 27 C.
