@@ -171,12 +171,12 @@ runs took 160.1 of them, by bench in CPU-minutes:
 | power | 7.5 | 4.1 |
 | read_access | 2.4 | 2.1 |
 | standby | 1.7 | 1.5 |
-| the four faults | 8.8 | 10.1 |
+| the faults on the circuits (the controller's fault and the logic bench run Icarus from the project's root, where the sampler does not look) | 8.8 | 10.1 |
 | tile | 0.2 | 0.2 |
 | all of signoff's runs | 209.1 | 160.1 |
 | CI in all | 215.7 | 166.0 |
 
-The controller's flow, pytest, synthesis and the drawing take the rest.
+The controller's flow, pytest, synthesis, the drawing and the Icarus runs take the rest.
 critical and checkerboard run a relative tolerance of 2e-3, hold_colhalf its
 butterflies on a circuit of the lone cell, and power the trapezoidal method;
 write_margin doubled its trials for the quiet background, and its fault with
