@@ -109,7 +109,7 @@ def main(argv=None):
     if len(set(keys)) != len(keys):
         parser.error("each value may be given by one --trials file for each background")
     for value in {value for value, _ in keys}:
-        if (value, None) in keys and keys.count((value, None)) != sum(1 for key in keys if key[0] == value):
+        if (value, None) in keys and [key[0] for key in keys].count(value) > 1:
             parser.error(f"value {value}: name a background for every file or for none")
 
     margins = {}
