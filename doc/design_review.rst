@@ -267,7 +267,7 @@ from reading the dense pair's figures against the datasheet and its benches.
    * - D3
      - New rows and extraction could overrun CI's 200 CPU-minutes.
      - serious
-     - Each bench's CPU time is printed in CI's log. The dense pair took CI to 210.7 CPU-minutes (189.1 on the old pair): its four extra kit MOSFETs a pair add 2560 equations and 11 to 13% to every iteration's device evaluation, with the same steps (runs/simulator_settings.md). Merging the fingers was tried and rejected, since it moved the write margin by 15 mV and read access by 1.7%. critical and checkerboard take a relative tolerance of 2e-3, and hold_colhalf runs its butterflies on a circuit of the lone cell, both validated (runs/simulator_settings.md), and power runs the trapezoidal method (1.5% more power than gear). CI on a clean clone of 276c3d2 took 166.0 CPU-minutes in all and 2122 s, with write_margin's trials doubled for R16. The drawn array and its column periphery are expected to add about 15: some 3 for the extracted cwldrv, wdrv and tsb in every whole-macro bench, about 8 for DRC, LVS and extraction of the leaves and the assembled array, and about 3 for the array's own row at three corners.
+     - Each bench's CPU time is printed in CI's log. The dense pair took CI to 210.7 CPU-minutes (189.1 on the old pair): its four extra kit MOSFETs a pair add 2560 equations and 11 to 13% to every iteration's device evaluation, with the same steps (runs/simulator_settings.md). Merging the fingers was tried and rejected, since it moved the write margin by 15 mV and read access by 1.7%. critical and checkerboard take a relative tolerance of 2e-3, and hold_colhalf runs its butterflies on a circuit of the lone cell, both validated (runs/simulator_settings.md), and power runs the trapezoidal method (1.5% more power than gear). CI on clean clones took 166.0 CPU-minutes and 2122 s on 276c3d2 and 177.1 CPU-minutes and 2323 s on 1d519e6, the same benches, with write_margin's trials doubled for R16. The drawn array and its column periphery are expected to add about 15, which the slower of the two runs would take to about 192: some 3 for the extracted cwldrv, wdrv and tsb in every whole-macro bench, about 8 for DRC, LVS and extraction of the leaves and the assembled array, and about 3 for the array's own row at three corners.
      - .ci/run log (README)
    * - D5
      - The routed controller's die was 60 x 60 um for about 240 um2 of cells.

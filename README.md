@@ -154,27 +154,29 @@ off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
 A whole-macro ngspice run holds about 3.3 GB, so `make test` runs as many at a
 time as there are cores or 3.6 GB of available memory, whichever is fewer
 (`JOBS`), and prints the CPU time of each bench at the end. The last CI run,
-on a clean clone of commit 276c3d2 with an empty HOME and nothing else running
-(SIGNOFF PASS for both configurations, the run of the table above), took
-2122 s on 8 cores and 166.0 CPU-minutes in all (bash's `times` over everything
-`.ci/run` started), inside the 200 CPU-minutes that CI may take. signoff's
-runs took 160.1 of them, by bench in CPU-minutes:
+on a clean clone of commit 1d519e6 with an empty HOME and nothing else running
+(SIGNOFF PASS for both configurations, every figure equal to the run of the
+table above), took 2323 s on 8 cores and 177.1 CPU-minutes in all (bash's
+`times` over everything `.ci/run` started), inside the 200 CPU-minutes that CI
+may take. The run on 276c3d2, with the same benches, took 2122 s and 166.0, so
+two runs of one tree here differ by about 7%. signoff's runs, by bench in
+CPU-minutes:
 
-| bench | a792229 | 276c3d2 |
-|---|---|---|
-| checkerboard, with its 1.0 V stretch segments | 64.6 | 52.6 |
-| critical | 60.0 | 43.7 |
-| model | 16.1 | 14.2 |
-| setup_hold | 14.0 | 11.9 |
-| hold_colhalf | 29.4 | 11.3 |
-| write_margin | 4.5 | 8.4 |
-| power | 7.5 | 4.1 |
-| read_access | 2.4 | 2.1 |
-| standby | 1.7 | 1.5 |
-| the faults on the circuits (the controller's fault and the logic bench run Icarus from the project's root, where the sampler does not look) | 8.8 | 10.1 |
-| tile | 0.2 | 0.2 |
-| all of signoff's runs | 209.1 | 160.1 |
-| CI in all | 215.7 | 166.0 |
+| bench | a792229 | 276c3d2 | 1d519e6 |
+|---|---|---|---|
+| checkerboard, with its 1.0 V stretch segments | 64.6 | 52.6 | 56.7 |
+| critical | 60.0 | 43.7 | 45.6 |
+| model | 16.1 | 14.2 | 14.8 |
+| setup_hold | 14.0 | 11.9 | 13.3 |
+| hold_colhalf | 29.4 | 11.3 | 11.4 |
+| write_margin | 4.5 | 8.4 | 7.8 |
+| power | 7.5 | 4.1 | 4.2 |
+| read_access | 2.4 | 2.1 | 2.1 |
+| standby | 1.7 | 1.5 | 1.5 |
+| the faults on the circuits (the controller's fault and the logic bench run Icarus from the project's root, where the sampler does not look) | 8.8 | 10.1 | 13.0 |
+| tile | 0.2 | 0.2 | 0.1 |
+| all of signoff's runs | 209.1 | 160.1 | 170.6 |
+| CI in all | 215.7 | 166.0 | 177.1 |
 
 The controller's flow, pytest, synthesis, the drawing and the Icarus runs take the rest.
 critical and checkerboard run a relative tolerance of 2e-3, hold_colhalf its

@@ -128,7 +128,7 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Cause, from one segment of critical timed on the netlists of both pairs (runs/simulator_settings.md): the dense pair's extraction holds 26 kit MOSFETs against 22, because the read pMOS and each row write access device are drawn in two fingers. That is 512 more in the array and 2560 more equations, and each iteration's device evaluation took 11 to 13% longer, with the same time steps and iterations. hold_colhalf spent half of every run solving the static column at each point of its butterfly ramps.
 - Tried and not taken: merging each device's fingers into one device of their total width saved about 5%, but it raised read access at ss by 1.7% and the write margin at fs, 0 C by 15 mV, since one wide device is not two narrow fingers to the kit's binned models.
 - Fix: critical and checkerboard run a relative tolerance of 2e-3 (17% less at tt and 8% at ss, the same states at every check), hold_colhalf runs its butterflies on a circuit of the lone cell (6.6 s a run against 14.9 s), and power runs the trapezoidal method with bypass (40% less, 1.5% more power), each validated in runs/simulator_settings.md.
-- Result: `.ci/run` on a clean clone of 276c3d2 took 2122 s and 166.0 CPU-minutes in all (checkerboard 52.6, critical 43.7, model 14.2, setup_hold 11.9, hold_colhalf 11.3, write_margin 8.4 with its doubled trials, the faults 10.1, power 4.1). The row left signoff/pending.
+- Result: `.ci/run` on a clean clone of 276c3d2 took 2122 s and 166.0 CPU-minutes in all (checkerboard 52.6, critical 43.7, model 14.2, setup_hold 11.9, hold_colhalf 11.3, write_margin 8.4 with its doubled trials, the faults 10.1, power 4.1). A second run on 1d519e6, the same benches, took 2323 s and 177.1 CPU-minutes with every figure equal, so runs of one tree differ by about 7% here. The row left signoff/pending.
 
 ## The lone cell's circuit did not load
 
