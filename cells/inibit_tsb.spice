@@ -25,8 +25,4 @@ xopa DL rn op VDD sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.
 xona DL en on VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xonb on rn VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE ESTIMATES
-* RBL from the array edge to the buffer, and this buffer's share of the data line
-crbl RBL VSS 2f
-cdl DL VSS 4f
 .ends inibit_tsb

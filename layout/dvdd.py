@@ -245,10 +245,11 @@ def dvdd():
     rect(cell, MET2, VSS_COLUMN - LINE2 / 2, TAP_Y, VSS_COLUMN + LINE2 / 2, HEIGHT - 0.16)
 
     # PORT COLUMNS
-    bottoms = dict(WBLB=PAD_B, CWL=CWL_Y, VDDM2=KEEPER_B + 0.21, VDDM1=KEEPER_A + 0.21)
+    # CWL and the write bitlines run through to the bottom edge, where their drivers abut.
+    bottoms = dict(WBLB=0, CWL=0, VDDM2=KEEPER_B + 0.21, VDDM1=KEEPER_A + 0.21)
     for net, x in COLUMNS.items():
         rect(cell, MET2, x - LINE2 / 2, bottoms[net], x + LINE2 / 2, HEIGHT)
-    rect(cell, MET2, WIDTH - WBL_EDGE, PAD_B, WIDTH, HEIGHT)
+    rect(cell, MET2, WIDTH - WBL_EDGE, 0, WIDTH, HEIGHT)
 
     rect(cell, BOUNDARY, 0, 0, WIDTH, HEIGHT)
     top = HEIGHT - 0.3
