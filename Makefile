@@ -10,12 +10,12 @@ JOBS ?= $(shell cores=$$(nproc); runs=$$(awk '/MemAvailable/ {print int($$2 / 36
 	[ "$$runs" -lt "$$cores" ] && cores=$$runs; [ "$$cores" -lt 1 ] && cores=1; echo $$cores)
 
 include mk/ctrl.mk
-include mk/tile.mk
+include mk/array.mk
 include mk/flow.mk
 include mk/recovery.mk
 include mk/assist.mk
 
-.PHONY: all build typ margins mc crossings plots test tile model logic flow clean
+.PHONY: all build typ margins mc crossings plots test model logic flow clean
 
 all: build
 
@@ -27,7 +27,7 @@ build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: build/requirements.stamp build/inibit_ctrl.spice tile-gds
+build: build/requirements.stamp build/inibit_ctrl.spice array-gds
 	$(PYTHON) tools/gen_levels.py --check
 	$(PYTHON) tools/stimulus.py --check
 
@@ -71,7 +71,7 @@ crossings: build flow
 
 # DATASHEET PLOTS
 # butterflies at the worst column-half corner, the write trip at the worst write corner with and without
-# the assist, a read at ss, and the tile
+# the assist, a read at ss, and the array's corner
 PLOT_RUNS := build/signoff/inibit.sim
 plots: build
 	$(SIGNOFF) sim $(CONFIG) hold_colhalf --corner sf --samples 0
@@ -85,16 +85,16 @@ plots: build
 		--held $(PLOT_RUNS).write_margin/spec/write_margin/fs_assist_0.0_temp_0.0 \
 		--write-label "fs, 1.1 V, 0 C" --vdd 1.1 \
 		--read $(PLOT_RUNS).read_access/spec/read_access/ss --read-label "ss, 1.1 V, 0 C"
-	$(MAKE) tile-png
+	$(MAKE) array-png
 
 # WHAT CI RUNS
 # The CPU time of every process under build/signoff is sampled during the run and printed by bench.
 test: build flow
 	$(PYTHON) -m pytest -q tests
-	@echo "== signoff run signoff/tile.toml and $(CONFIG), $(JOBS) runs at a time"
+	@echo "== signoff run signoff/array.toml and $(CONFIG), $(JOBS) runs at a time"
 	mkdir -p build/signoff
 	$(PYTHON) tools/cpu_time.py watch --root build/signoff --out build/cpu.json & watcher=$$!; \
-	status=0; $(SIGNOFF) run signoff/tile.toml -j $(JOBS) || status=$$?; \
+	status=0; $(SIGNOFF) run signoff/array.toml -j $(JOBS) || status=$$?; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
 	kill $$watcher; wait $$watcher; \
 	echo "== signoff/pending"; cat signoff/pending; \

@@ -247,3 +247,43 @@ def test_committed_case_with_a_clean_table(tmp_path):
     done, counts = check(ROOT / "tests" / "cases" / "read_access.ops.json", write_table(tmp_path / "states.txt", rows))
     assert done.returncode == 0, done.stderr
     assert counts["errors"] == 0
+
+
+def array_rows(description, flip=None):
+    """A clean run of the array's own case, sampled every 5 ns, with one cell inverted from `flip` = (row, column, time)."""
+    segment = description["segments"][0]
+    cells = [row[:] for row in segment["initial"]]
+    rows = []
+    for step in range(int(description["timing"]["tstop_ns"] / 5) + 1):
+        time = step * STEP
+        for index, operation in enumerate(segment["operations"]):
+            if abs(time - (110e-9 + 40e-9 * index)) < 1e-12:
+                for bit in range(4):
+                    cells[operation["row"]][4 * bit + operation["word"]] = (operation["data"] >> bit) & 1
+        shown = [row[:] for row in cells]
+        if flip and time >= flip[2]:
+            shown[flip[0]][flip[1]] ^= 1
+        rows.append([time] + [VDD * value for row in shown for value in row])
+    return rows
+
+
+def test_array_case_names_its_own_cells_and_needs_no_q(tmp_path):
+    path = ROOT / "tests" / "cases" / "array_write.ops.json"
+    description = json.loads(path.read_text())
+    assert description["cells"] == "xdut"
+    names = ["time"] + [f"v(xdut.xp{row}_{column // 2}_q{column % 2})" for row in range(16) for column in range(16)]
+    done, counts = check(path, write_table(tmp_path / "states.txt", array_rows(description), names=names))
+    assert done.returncode == 0, done.stderr
+    assert counts == {"read_errors": 0, "flips": 0, "write_errors": 0, "errors": 0}
+
+    # a half-selected cell of the written word column that flips in the second write
+    done, counts = check(path, write_table(tmp_path / "states.txt", array_rows(description, (3, 7, 150e-9)), names=names))
+    assert counts["flips"] == 1 and counts["errors"] == 1
+
+
+def test_array_case_with_macro_names_is_refused(tmp_path):
+    path = ROOT / "tests" / "cases" / "array_write.ops.json"
+    description = json.loads(path.read_text())
+    names = ["time"] + [cell_name(row, column) for row in range(16) for column in range(16)]
+    done, counts = check(path, write_table(tmp_path / "states.txt", array_rows(description), names=names))
+    assert done.returncode == 2 and "no vector" in done.stderr

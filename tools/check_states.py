@@ -21,8 +21,8 @@ class CheckError(Exception):
     pass
 
 
-def cell_node(row, column):
-    return f"xdut.xarray.xp{row}_{column // 2}.q{column % 2}"
+def cell_node(row, column, prefix="xdut.xarray"):
+    return f"{prefix}.xp{row}_{column // 2}.q{column % 2}"
 
 
 def plain(name):
@@ -68,6 +68,7 @@ def load_segment(path, number):
         raise CheckError(f"{path}: {selector} {number} has no list of operations")
     for index, operation in enumerate(operations):
         _check_operation(path, index, operation)
+    timing["cells"] = case.get("cells", "xdut.xarray")
     return initial, operations, timing
 
 
@@ -119,8 +120,10 @@ class States:
 # COUNTING
 
 def count(initial, operations, timing, states):
-    cells = [cell_node(row, column) for row in range(ROWS) for column in range(COLUMNS)]
-    outputs = [f"q{bit}" for bit in range(BITS)]
+    cells = [cell_node(row, column, timing.get("cells", "xdut.xarray")) for row in range(ROWS) for column in range(COLUMNS)]
+    # a case with no read needs no Q, as on the array alone
+    reads = any(operation["op"] == "read" for operation in operations)
+    outputs = [f"q{bit}" for bit in range(BITS)] if reads else []
     states.check_vectors(cells + outputs)
 
     def cell_map(seconds):

@@ -7,9 +7,10 @@ import pya
 HIDDEN = {(64, 20), (93, 44), (94, 20), (78, 44), (95, 20), (235, 4)}
 
 parser = argparse.ArgumentParser()
-parser.add_argument("gds", nargs="?", default="build/gds/inibit_tile.gds")
-parser.add_argument("-o", "--output", default="doc/tile.png")
+parser.add_argument("gds")
+parser.add_argument("-o", "--output", required=True)
 parser.add_argument("--width", type=int, default=900)
+parser.add_argument("--window", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"), help="part to draw, in um")
 args = parser.parse_args()
 
 view = pya.LayoutView()
@@ -24,7 +25,11 @@ while not layers.at_end():
         node.visible = False
     layers.next()
 view.max_hier()
-view.zoom_fit()
-box = layout.top_cell().dbbox()
+if args.window:
+    box = pya.DBox(*args.window)
+    view.zoom_box(box)
+else:
+    view.zoom_fit()
+    box = layout.top_cell().dbbox()
 height = int(args.width * box.height() / box.width())
 view.save_image(args.output, args.width, height)

@@ -6,7 +6,7 @@ inibit model: transistor read access at the far word (15, 3), whole macro, each 
 .include @root/benches/macro_harness.inc
 .include @root/tests/cases/model_read.inc
 
-.save v(xdut.rden) v(xdut.rwl15) v(xdut.rwlb15) v(xdut.rbl15) v(xdut.dl3)
+.save v(xdut.rden) v(xdut.rwl15) v(xdut.rwlb15) v(xdut.xarray.rbl15) v(xdut.dl3)
 .option method=trap klu
 .tran 5n {tstop} 0 0.25n uic
 
@@ -15,7 +15,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata macro_read.txt v(clk) v(q0) v(q1) v(q2) v(q3)
-wrdata macro_path.txt v(clk) v(xdut.rden) v(xdut.rwlb15) v(xdut.rbl15) v(xdut.dl3) v(q3)
+wrdata macro_path.txt v(clk) v(xdut.rden) v(xdut.rwlb15) v(xdut.xarray.rbl15) v(xdut.dl3) v(q3)
 linearize $cell_nodes v(q0) v(q1) v(q2) v(q3)
 wrdata states.txt $cell_nodes v(q0) v(q1) v(q2) v(q3)
 * Without quit, ngspice -b runs the analysis a second time after the block.
