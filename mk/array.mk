@@ -14,6 +14,6 @@ array-gds:
 array: array-gds
 	$(SIGNOFF) run signoff/array.toml
 
-# the array's bottom-left corner: two pairs of columns, their foot and the first rows
+# the array's bottom-left corner: two pairs of columns, their foot and the first four rows
 array-png: array-gds
-	$(PYTHON_EXE) tools/plot_layout.py build/gds/inibit_array.gds -o doc/array_corner.png --window 0 0 21 45
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/inibit_array.gds -o doc/array_corner.png --window 0 0 21 34

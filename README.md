@@ -126,7 +126,7 @@ and a missing tool or kit stops it with one line naming what is missing.
   signoff's own lines above it also print the 1.0 V stretch row, which here is
   judged at the typical conditions that make typ sets, not at 1.0 V.
 - `make test` runs the tests, as CI does: pytest, the controller's flow, then
-  `signoff run` on signoff/tile.toml and signoff/inibit.toml.
+  `signoff run` on signoff/array.toml and signoff/inibit.toml.
 
 Other targets:
 
@@ -137,8 +137,8 @@ Other targets:
 | `make mc CORNER=fs` | the write trip and the three hold margins over 200 fixed-seed mismatch samples (`SAMPLES`), table written to runs/ |
 | `make crossings` | each block's shortest bench and the read_access and setup_hold whole-macro benches once at the crossings of the supply and temperature ranges (runs/crossings.toml), log written to runs/ |
 | `make recovery` | the column's recovery after a write window at every crossing, and back-to-back writes of one word column at the slowest, table written to runs/recovery.md |
-| `make tile` | redraws the pair, the generator and the 2 x 4 tile, then runs `signoff run signoff/tile.toml` (DRC, LVS, extraction, the tile write bench at tt, ss and ff, the planted layout fault) |
-| `make tile-gds`, `make tile-png` | the GDS alone, or the GDS and doc/tile.png |
+| `make array` | redraws every drawn leaf and the array block with its column periphery, then runs `signoff run signoff/array.toml` (DRC, LVS and extraction of each, the write of the far word on the extracted block at tt, ss and ff, the planted layout faults) |
+| `make array-gds`, `make array-png` | the GDS alone, or the GDS and doc/array_corner.png |
 | `make logic` | the self-checking bench of the real-number model (rtl/inibit_model.sv) with the budget delays and with unequal delays for 0 and 1, and the reset test on the controller's RTL and on its mapped netlist, in Icarus; prints `logic.failures` |
 | `make flow` | places and routes the controller through OpenROAD-flow-scripts (`$FLOW_HOME`), prints its slack and violations, and writes the routed netlist that setup_hold simulates (build/inibit_ctrl_routed.spice); `make test` and `make crossings` run it first |
 | `make model` | a million seeded random cycles through the model against the bench's reference memory, result written to runs/model_soak.md |
@@ -192,7 +192,7 @@ it (runs/simulator_settings.md).
 | rtl/, syn/, mk/ | the controller in SystemVerilog with models of its two hand-written cells, the real-number model of the macro, the controller's Yosys script and its make rules |
 | flow/ | the controller's OpenROAD flow: script, ORFS configuration, constraints and step hooks |
 | benches/ | plain ngspice decks, one a figure of the specification; benches/model/ holds the stage decks, the whole-macro read and the Icarus testbench of the model bench |
-| layout/ | the gdstk scripts that draw the pair (pair.py), the generator (dvdd.py) and the tile (tile.py) into build/gds/, over the shared primitives of draw.py |
+| layout/ | the gdstk scripts that draw the leaves (pair.py, dvdd.py, wdrv.py, cwldrv.py, tsb.py) and place them into the array block (array_block.py) in build/gds/, over the shared primitives of draw.py |
 | tools/ | measurement code (noise margin, write trip, access time, state check), the stimulus generator, the model bench (model_bench.py, results in runs/model_tacc.md), the logic bench's runner, the writer of hold_colhalf's lone-cell circuit (lone_cell.py) and the report tables of make assist, make recovery and CI's CPU time |
 | tests/ | pytest tests; tests/logic holds the Icarus benches, tests/cases inputs the project writes itself, tests/faults the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -357,20 +357,23 @@ fs at 0 C. The quiet background is the worse one in 50 of 50 samples at fs and
 
 ## Floorplan
 
-Only the core is drawn. The sketch is the planned floorplan on which the
-area estimate below rests, with the signal pins on the lower edge and VDD,
-VDDA and VSS on rings.
+The array and its column periphery are drawn as one block. The rest of the
+macro is not drawn yet, so the sketch places it as planned, with the signal
+pins on the lower edge and VDD, VDDA and VSS on rings.
 
 ```
         +-------------+----------------------------------------+
-        |             |  array: 16 rows x 8 inibit_pair        |
-        |  predec x3  |  (16 x 16 cells, 82.4 um x 53.8 um)    |
+        |             |  16 rows x 8 inibit_pair               |
+        |  predec x3  |  (16 x 16 cells, 82.40 x 53.84 um)     |
         |  rowdrv x16 |  RWL, RWLB, WWL run along the rows     |
         |             |  RBL, VDDM1, VDDM2, CWL up the columns |
         |             +----------------------------------------+
-        |             |  inibit_dvdd x16 (7.47 um high)        |
+        |             |  inibit_dvdd x16        7.470 um       |
+        |             |  inibit_wdrv x8         3.215 um       |
+        |             |  inibit_cwldrv x16      2.485 um       |
+        |             |  inibit_tsb x16         6.250 um       |
         +-------------+----------------------------------------+
-        |  ctrl       |  cwldrv x16, wdrv x8, tsb x16, dout x4 |
+        |  ctrl       |  dout x4                               |
         |  wingate    |                                        |
         +-------------+----------------------------------------+
           CLK RSTN CEN WEN A0..A5        D0..D3        Q0..Q3
@@ -378,49 +381,73 @@ VDDA and VSS on rings.
 
 ## Layout and area
 
-The core is drawn by three gdstk scripts over one module of shared
+Each drawn block is a short gdstk script over one module of shared
 primitives (layout/draw.py: contacts, vias and a strip of devices on one
-diffusion): layout/pair.py, layout/dvdd.py and layout/tile.py. `make tile`
-checks them with `signoff run signoff/tile.toml`: DRC in Magic and KLayout,
-LVS in netgen, and capacitance extraction of the pair, the generator and the
-2 by 4 tile. Every bench simulates the extracted pair and generator.
+diffusion): layout/pair.py, dvdd.py, wdrv.py, cwldrv.py and tsb.py for the
+leaves, and layout/array_block.py, which places them into inibit_array.
+`make array-gds` writes the GDS into build/gds, and `make array` checks it
+with `signoff run signoff/array.toml`: DRC in Magic and KLayout, LVS in
+netgen and capacitance extraction of every leaf and of the block, and a write
+of 1111 and 0000 into the far word of the extracted block at tt, ss and ff
+with every other cell checked for flips. Every bench of signoff/inibit.toml
+simulates the extracted leaves, with the levels above them (the array and
+the macro) as the netlists of cells/.
 
 The pair holds both cells and their shared write access in one n row and one
 p row, every gate vertical, the right cell the mirror image of the left. The
 substrate tap is butted between the read port's and the core's n strips, and
 the n-well tap sits in the p row. Rows of pairs alternate in y and share their
 VSS and VDDA rails. The columns (RBL, CWL, VDDM1, VDDM2, WBL, WBLB) run on
-met2 and the row lines (WWL, RWL, RWLB) on met3. CWL and WBLB come in two
-met2 pieces in each column, which the level above joins (the generator and
-the tile's straps).
+met2 and the row lines (WWL, RWL, RWLB) on met3.
+
+Under the rows each column has its generator, its column wordline driver and
+its tristate buffer, and each pair of columns its write driver, all at the
+column or pair pitch, so they abut the columns and each other. Odd columns
+are mirror images, as in the pair. CWL rises from its driver through the
+write driver, which takes both CWLs of its pair for its latch enable, and the
+generator into the rows, where a met3 strap over the generator joins its two
+met2 pieces. WBL and WBLB rise from the write driver into the generator and
+the rows. RBL runs down over the generator and both drivers to the buffer on
+a met2 line that the block script draws on a track every leaf keeps free.
+The leaves use met2 at most over the foot, and the block runs its buses
+across them on met3 and drops a via2 onto each leaf's landing: DQ0 to DQ3
+over the write drivers, WREN over the column wordline drivers, SEL0 to SEL3,
+RDEN and each bit's DL over the buffers. SEL passes from the buffer into the
+column wordline driver across their shared edge. VDD, VDDA and VSS reach
+met2 spines at the block's right edge, where every rail ends on a via.
+
+![The array's bottom-left corner: two pairs of columns, their foot and four rows (make array-png)](array_corner.png)
 
 ![The pair as drawn by layout/pair.py](pair.png)
 
-![The 2 by 4 tile with its four generators](tile.png)
-
-| cell | box (um) | area (um2) | per bit (um2) | before (um, um2) |
-|---|---|---|---|---|
-| inibit_pair (two cells and the shared write access) | 10.30 x 3.365 | 34.66 | 17.3 | 12.91 x 6.485, 83.72 |
-| inibit_dvdd (one column's generator) | 5.15 x 7.47 | 38.47 | | 6.455 x 14.245, 91.95 |
-| inibit_tile (two rows of two pairs, four generators) | 21.95 x 14.20 | 311.69 | 39.0 | 27.17 x 28.315, 769.32 |
+| cell | box (um) | area (um2) | per bit (um2) |
+|---|---|---|---|
+| inibit_pair (two cells and the shared write access) | 10.30 x 3.365 | 34.66 | 17.3 |
+| inibit_dvdd (one column's generator) | 5.15 x 7.47 | 38.47 | |
+| inibit_wdrv (one pair's write driver) | 10.30 x 3.215 | 33.11 | |
+| inibit_cwldrv (one column's CWL driver) | 5.15 x 2.485 | 12.80 | |
+| inibit_tsb (one column's tristate buffer) | 5.15 x 6.25 | 32.19 | |
+| rows of inibit_array (16 x 8 pairs) | 82.40 x 53.84 | 4,436.4 | 17.3 |
+| inibit_array (rows, column periphery and supply spines) | 85.50 x 73.26 | 6,263.7 | 24.5 |
 
 The boxes are those of the drawn cells, the `CELL.area_um2` figures of
-`signoff run signoff/tile.toml`. The pair is within the 40 um2 (20 um2 a bit)
-allowed for it, and 44% over the 24 um2 (12 um2 a bit) first aimed at. The
-kit's D flip-flop is 20.0 um2. The tile carries four generators for only two
-rows, so its area per bit overstates the array's.
+`signoff run signoff/array.toml`, and the rows' box is 128 times the pair's,
+since the pairs abut. The column periphery is 19.42 um high, 27% of the
+block's height, and the spines add 3.10 um to its width. The pair is within
+the 40 um2 (20 um2 a bit) allowed for it, and 44% over the 24 um2 (12 um2 a
+bit) first aimed at. The kit's D flip-flop is 20.0 um2.
 
-The rest of the macro is not drawn. The estimate below takes the array from
-the drawn pair and generator and sizes the periphery from its device count at
-the generator's density, so it is marked as estimated.
+The rest of the macro is not drawn. The estimate below takes the array block
+as drawn and the controller's routed die, and sizes the remaining periphery
+(row drivers, predecoders, window gate and data outputs) from its device
+count at the drawn column periphery's density, so it is marked as estimated.
 
 | part | how | area (um2) |
 |---|---|---|
-| array, 16 rows of 8 pairs | 8 x 10.30 um by 16 x 3.365 um, drawn pair | 4,436 |
-| generators, 16 | 16 x 5.15 um by 7.47 um, drawn generator | 616 |
+| array block | drawn, 85.50 x 73.26 um | 6,264 |
 | controller | routed die, 22.08 x 24.48 um (runs/flow.md) | 541 |
-| periphery (estimated) | the 988 devices of the hand-written periphery at the generator's 2.14 um2 a device, and 30% for wiring | 2,750 |
-| macro (estimated) | | about 8,300 (33 um2 a bit) |
+| row and output periphery (estimated) | the 392 devices of rowdrv, predec, wingate and dout at the drawn column periphery's 2.13 um2 a device (752 devices in 82.40 x 19.42 um), and 30% for wiring | 1,084 |
+| macro (estimated) | | about 7,900 (31 um2 a bit) |
 
 ## Using the model and the SPICE views
 
