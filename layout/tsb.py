@@ -303,7 +303,7 @@ def tsb():
 
     # RBL crosses under the SEL line on met1
     rbl_cross = snap(SEL_X + 0.16 + 0.14 + 0.16)
-    met2_line(cell, RBL_X, RBL_Y, RBL_X, HEIGHT)
+    rect(cell, MET2, RBL_X - 0.07, RBL_Y, RBL_X + 0.07, HEIGHT)
     via(cell, RBL_X, RBL_Y)
     met1_line(cell, RBL_X, RBL_Y, rbl_cross, RBL_Y)
     via(cell, rbl_cross, RBL_Y)
