@@ -58,8 +58,9 @@ xdut wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 w
 .ic v(xdut.vddm1_12)={vdd} v(xdut.vddm2_12)={vdd} v(xdut.vddm1_13)={vdd} v(xdut.vddm2_13)={vdd}
 .ic v(xdut.vddm1_14)={vdd} v(xdut.vddm2_14)={vdd} v(xdut.vddm1_15)={vdd} v(xdut.vddm2_15)={vdd}
 
-.option method=trap klu bypass=1 reltol=2e-3
-.tran 5n {tstop} 0 0.25n uic
+* The deck judges states at each check only, so it takes the pattern decks' settings (runs/simulator_settings.md).
+.option method=trap klu bypass=1 trtol=15 reltol=2e-3
+.tran 5n {tstop} 0 2n uic
 
 .control
 run

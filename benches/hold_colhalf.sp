@@ -17,7 +17,8 @@ set missedcount = 0
 foreach value 0 1
   alterparam wval = $value
   reset
-  tran 20p 48n 0 0.1n
+  * a 0.25 ns step limit, validated against 0.1 ns in runs/simulator_settings.md
+  tran 20p 48n 0 0.25n
   meas tran vsup find v(vdd) at=1n
   if $value = 0
     meas tran vrail min v(vddm1_0) from=20n to=40n

@@ -16,4 +16,4 @@ array: array-gds
 
 # the array's bottom-left corner: two pairs of columns, their foot and the first four rows
 array-png: array-gds
-	$(PYTHON_EXE) tools/plot_layout.py build/gds/inibit_array.gds -o doc/array_corner.png --window 0 0 21 34
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/inibit_array.gds -o doc/array_corner.png --window 0 0 21 34 --width 600

@@ -7,7 +7,8 @@ inibit model: transistor read access at the far word (15, 3), whole macro, each 
 .include @root/tests/cases/model_read.inc
 
 .save v(xdut.rden) v(xdut.rwl15) v(xdut.rwlb15) v(xdut.xarray.rbl15) v(xdut.dl3)
-.option method=trap klu
+* device bypass as read_access takes it (runs/simulator_settings.md)
+.option method=trap klu bypass=1
 .tran 5n {tstop} 0 0.25n uic
 
 .control

@@ -135,3 +135,10 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Seen in: the first runs of hold_colhalf with its butterflies on a second circuit. A nominal run made by hand worked, but every mismatch sample under signoff stopped with "unknown subckt ... inibit_bitcell", and an earlier cut wrote an empty circuit.
 - Causes: signoff writes into a run's cells.spice only the cells that the deck places, and the column deck no longer places a lone bitcell. The hand run had used a cells.spice from before the change. The earlier cut built the circuit with sed inside ngspice's `shell`, where ngspice took the `$` of the pattern as one of its own variables.
 - Fix: tools/lone_cell.py writes the circuit, the run's header followed by the bitcell's schematic by path and benches/butterfly.inc, and fails on a deck without the header's end or a missing file, so ngspice then stops on the missing circuit.
+
+## Assembling the array block
+
+- RBL left the column wordline driver out. The block script drew RBL's met2 line in two pieces, from the write driver's bottom up to the rows and from the buffer's top to the driver's bottom, which it took for the driver's top, so the line covered 0.02 um of the 2.485 um driver. It was seen in a reading of layout/array_block.py before the first LVS run, and the line is now one piece from inside the buffer up to the rows.
+- Two vias at one spot. In the first DRC of the block on stand-in leaves, KLayout found via.2 at the supply spines where two leaves share a rail across their edge (the write driver's and the column wordline driver's VDD, the column wordline driver's and the buffer's VSS), since each leaf's half rail got its own via. The block script now merges rails that touch before it drops the spine's vias.
+- The write driver's p and n implants stopped 0.125 um above its bottom edge, where the column wordline driver keeps its own 0.19 um (half the implant spacing) below its top. A DRC of the two stacked showed it before the block was built, and the write driver's p row moved up, which set part of its 3.215 um height.
+- The tristate buffer's RBL met2 ran 0.07 um past its top edge into the driver above, so signoff gave its area as 32.548 um2 for a 5.15 x 6.25 um box (32.19 um2) in the first CI run of the block. The line now ends at the edge, where the block's RBL line overlaps it.

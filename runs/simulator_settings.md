@@ -211,3 +211,52 @@ then tools/compare_runs.py on the states:
 
 Both trapezoidal runs read the power within 2% of gear and leave 0 errors, and the 2 ns limit of the
 pattern decks costs nothing more, so power takes it.
+
+## The array block's write deck
+
+benches/array_write.sp simulates the extracted array block (4,208 kit MOSFETs) and judges every cell's
+state at each check only, as critical and checkerboard do. Its first cut ran a 0.25 ns step limit and
+the default truncation error factor. A scratch copy with the pattern decks' settings (2 ns step limit,
+trtol=15, both with reltol=2e-3, trap, KLU, bypass) was run with
+`signoff sim SCRATCH aw_new --corner C` at ss and at tt on commit 773f6e4 and compared by
+tools/compare_runs.py with the states of the landed deck from the CI run of commit 153e851 (the same
+circuit but for 0.07 um of the buffer's RBL met2, later trimmed to its box).
+
+| corner | figure | landed | 2 ns, trtol=15 |
+|---|---|---|---|
+| ss, 1.1 V, 0 C | read_errors, flips, write_errors | 0, 0, 0 | 0, 0, 0 |
+| ss | states on the 5 ns grid (37 samples of 256 vectors) | reference | 0 side changes, largest 54.4 mV (a half-selected cell inside the window) |
+| ss | states at each check | reference | 0 side changes, largest 2.10 mV |
+| tt, 1.2 V, 27 C | states on the 5 ns grid | reference | 0 side changes, largest 46.1 mV (at t = 0) |
+| tt | states at each check | reference | 0 side changes, largest 1.02 mV |
+| both | CPU of the whole `signoff sim`, extraction included | 104 s at tt (run alone, before CI) | 52.9 s at ss, 58.7 s at tt (four runs side by side) |
+
+The deck takes them.
+
+## After the column periphery was drawn
+
+The drawn column periphery puts the extracted wdrv, cwldrv and tsb into every bench. One segment of
+critical (segment 1 at tt) took 342.8 s of CPU on the extracted leaves against 314.1 s with those three
+as schematics (`signoff sim ... critical --corner tt --at segment=1`, two runs side by side, commit
+bf56be2), 9% more; their extractions hold 16, 10 and 22 kit MOSFETs against 14, 6 and 18 in the
+schematics, since the wide devices are drawn in fingers. A single nominal hold_colhalf run at sf took
+11.65 s against 10.19 s. The first CI run of the block (commit 153e851) took 251.7 CPU-minutes in
+signoff's runs, but its pytest step, which simulates nothing, took 47.9 s against 29.7 and 35.6 s in the
+two runs before, so the machine ran slow through it and the run's figures are not a measure of the
+change alone.
+
+Settings tried against this, each with `signoff sim SCRATCH BENCH --corner C` on a scratch copy of the
+deck that changes one line, on commit 773f6e4:
+
+| deck | setting | figure, landed | figure, changed | CPU | taken |
+|---|---|---|---|---|---|
+| read_access, ss | 2 ns step limit (from 0.25 ns) | 7.2311 ns | 7.0104 ns | | no: the access time moved by 3% |
+| write_margin, fs, 1.1 V, 0 C | trapezoidal with bypass (from gear) | wm 212.69 mV, sag 101.92 mV | 210.55 mV, 100.94 mV | | no: the sag moved to within 1 mV of its row's floor |
+| write_margin, sf, 1.1 V, 0 C | the same | wm 232.03 mV, sag 104.64 mV | 229.88 mV, 103.93 mV | | no |
+| hold_colhalf, sf, nominal | trapezoidal with bypass | hnm 294.46 mV, sag 113.83 mV | 295.25 mV, 112.36 mV | 11.60 s against 10.40 s | no: 10% for a margin that moves up |
+| hold_colhalf, sf, nominal | 0.25 ns step limit in the column's writes (from 0.1 ns), gear kept | hnm 294.46 mV, sag 113.83 mV | 293.98 mV, 114.74 mV | 11.60 s against 9.29 s | yes |
+| hold_colhalf, fs, nominal | the same | hnm 368.36 mV, sag 116.53 mV | 365.95 mV, 119.11 mV | 9.13 s | yes |
+
+hold_colhalf's column writes take the 0.25 ns step limit: the margin moves down by 0.5 and 2.4 mV, the
+safe direction, for a fifth of the run's time. The model's whole-macro read takes device bypass, which
+read_access took on the validation above (8.8405 against 8.8401 ns on the same case).
