@@ -8,7 +8,8 @@ inibit setup and hold: every input valid only from 10 ns before to 2 ns after CL
 * KLU runs the transient of this netlist about twice as fast as the default sparse solver. The
 * trapezoidal method, a 2 ns step limit and device bypass took a cycle from 8.3 s to about 5 s
 * against gear and 1 ns, with the same sampled states (runs/simulator_settings.md).
-.option method=trap klu bypass=1
+* It judges states at each check only, so it takes the pattern decks' tolerances (runs/simulator_settings.md).
+.option method=trap klu bypass=1 trtol=15 reltol=2e-3
 .tran 5n {tstop} 0 2n uic
 
 * The case file sets cell_nodes, the Q node of every cell.

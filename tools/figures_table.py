@@ -4,21 +4,23 @@ import csv
 import pathlib
 import sys
 
-# What each bench simulates. The pair and the generator are extracted in every transistor bench and
-# the periphery stays schematic with estimated wire loads.
+# What each bench simulates. The array's drawn leaves (pair, generator, write driver, column wordline
+# driver, tristate buffer) are extracted in every transistor bench; the row and output periphery stays
+# schematic with estimated wire loads.
 SOURCES = {
     "model": "model (stage delays from block runs at the corner)",
     "logic": "Icarus, RTL and mapped controller",
     "flow": "OpenROAD, routed controller",
-    "setup_hold": "transistors, extracted core, schematic periphery, routed controller",
+    "setup_hold": "transistors, extracted array leaves, schematic row and output periphery, routed controller",
+    "array_write": "transistors, extracted array block",
 }
-TRANSISTORS = "transistors, extracted core, schematic periphery"
+TRANSISTORS = "transistors, extracted array leaves, schematic row and output periphery"
 
 
 def source(row, figure):
     bench = figure.split(".")[0]
     if row == "model_tacc":
-        return "model against transistors, extracted core"
+        return "model against transistors, extracted array leaves"
     return SOURCES.get(bench, TRANSISTORS)
 
 

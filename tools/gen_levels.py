@@ -74,6 +74,12 @@ def macro():
     for bit in range(BITS):
         lines.append(f"xdo{bit} DL{bit} RSTN Q{bit} VDD VSS inibit_dout")
 
+    # The leaves' extractions hold each buffer's share of its data line; the wire that the block script draws
+    # between them is measured on the extracted block (inibit_array), 3.7 fF a bit above the four shares.
+    lines += ["", "* DATA LINE WIRING"]
+    for bit in range(BITS):
+        lines.append(f"cdl{bit} DL{bit} VSS 3.7f")
+
     lines += ["", "* ARRAY AND COLUMN PERIPHERY"]
     lines.append(" ".join(["xarray", names("WWL", ROWS), names("RWL", ROWS), names("RWLB", ROWS), names("SEL", WORDS),
                            "WREN RDEN", names("DQ", BITS), names("DL", BITS), "VDD VDDA VSS inibit_array"]))

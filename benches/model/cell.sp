@@ -123,6 +123,11 @@ xtsb14b rbl14b lo hi dlb vdd 0 inibit_tsb
 xtsb15b rbl15b hi hi dlb vdd 0 inibit_tsb
 xdoutb dlb hi qb vdd 0 inibit_dout
 
+* DATA LINE WIRING
+* the wire between a bit's four buffers, as the macro level adds it
+cdla dla 0 3.7f
+cdlb dlb 0 3.7f
+
 .tran 10p 12n 0 50p
 .meas tran t_cell1 trig v(rwlba) val={vdd/2} fall=1 targ v(rbl15a) val={vdd/2} rise=1
 .meas tran t_cell0 trig v(rwlbb) val={vdd/2} fall=1 targ v(rbl15b) val={vdd/2} fall=1

@@ -27,6 +27,10 @@ xout_q q 0 0 vddb vddb qload sky130_fd_sc_hd__buf_2
 cload_q qload 0 1f
 cq q 0 10f
 
+* DATA LINE WIRING
+* the wire between a bit's four buffers, as the macro level adds it
+cdl dl 0 3.7f
+
 .tran 10p 30n 0 50p
 .meas tran t_out1 trig v(dl) val={vdd/2} rise=1 targ v(q) val={vdd/2} rise=1
 .meas tran t_out0 trig v(dl) val={vdd/2} fall=1 targ v(q) val={vdd/2} fall=1

@@ -104,6 +104,11 @@ xout_qb qb 0 0 vddb vddb qloadb sky130_fd_sc_hd__buf_2
 cload_qb qloadb 0 1f
 cqb qb 0 10f
 
+* DATA LINE WIRING
+* the wire between a bit's four buffers, as the macro level adds it
+cdla dla 0 3.7f
+cdlb dlb 0 3.7f
+
 .tran 10p 20n 0 50p
 .meas tran t_tsb1 trig v(rbl15a) val={vdd/2} rise=1 targ v(dla) val={vdd/2} rise=1
 .meas tran t_tsb0 trig v(rbl15b) val={vdd/2} fall=1 targ v(dlb) val={vdd/2} fall=1

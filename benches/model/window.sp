@@ -79,6 +79,13 @@ xp15_7 lo hi wwl15 0 0 rwl15 rwlb15 rbl14 rbl15 vdda vdda vdda vdda vdda 0 inibi
 .ic v(xp15_6.q0)={vdd} v(xp15_6.qb0)=0 v(xp15_6.q1)=0 v(xp15_6.qb1)={vdd}
 .ic v(xp15_7.q0)={vdd} v(xp15_7.qb0)=0 v(xp15_7.q1)=0 v(xp15_7.qb1)={vdd}
 
+* DATA LINE WIRING
+* the wire between a bit's four buffers, as the macro level adds it
+cdl0 dl0 0 3.7f
+cdl1 dl1 0 3.7f
+cdl2 dl2 0 3.7f
+cdl3 dl3 0 3.7f
+
 .tran 10p 8n 0 50p
 .meas tran t_window trig v(clk) val={vdd/2} rise=1 targ v(rden) val={vdd/2} rise=1
 * RWLB falls one stage before RWL rises and opens the read ports' pMOS first, so the row ends at RWLB

@@ -490,6 +490,11 @@ netlist, build/inibit_ctrl.spice (`make build` maps rtl/inibit_ctrl.sv onto
 the kit's cells with Yosys), and the sky130A device models. A deck runs it as
 the benches do: `.include` both files, drive the inputs through real buffers
 and start every cell from an `.ic` (benches/macro_harness.inc is an example).
-The drawn pair and generator are in build/gds after `make tile-gds`, and
-`signoff run signoff/tile.toml` extracts them. Each bench then simulates
-those extracted cells in place of the schematics.
+The drawn leaves (pair, generator, write driver, column wordline driver and
+tristate buffer) and the array block are in build/gds after `make array-gds`,
+and `signoff extract signoff/array.toml CELL` writes a cell's extracted
+netlist to build/extracted/. Each bench of signoff/inibit.toml simulates the
+extracted leaves in place of their schematics, under the array and macro
+levels of cells/. The block's own extraction carries the wires between the
+leaves too (RBL over the foot, the buses along it), which the leaf netlists
+leave out (doc/design_review.rst, A1).
