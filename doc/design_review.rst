@@ -267,7 +267,7 @@ from reading the dense pair's figures against the datasheet and its benches.
    * - D3
      - New rows and extraction could overrun CI's 200 CPU-minutes.
      - serious
-     - Each bench's CPU time is printed in CI's log. The dense pair took CI to 210.7 CPU-minutes (189.1 on the old pair): its four extra kit MOSFETs a pair add 2560 equations and 11 to 13% to every iteration's device evaluation, with the same steps (runs/simulator_settings.md). Merging the fingers was tried and rejected, since it moved the write margin by 15 mV and read access by 1.7%. critical and checkerboard take a relative tolerance of 2e-3, and hold_colhalf runs its butterflies on a circuit of the lone cell, both validated (runs/simulator_settings.md), and power runs the trapezoidal method (1.5% more power than gear). CI on clean clones took 166.0 CPU-minutes and 2122 s on 276c3d2 and 177.1 CPU-minutes and 2323 s on 1d519e6, the same benches, with write_margin's trials doubled for R16. The drawn array and its column periphery are expected to add about 15, which the slower of the two runs would take to about 192: some 3 for the extracted cwldrv, wdrv and tsb in every whole-macro bench, about 8 for DRC, LVS and extraction of the leaves and the assembled array, and about 3 for the array's own row at three corners.
+     - Each bench's CPU time is printed in CI's log. The dense pair took CI to 210.7 CPU-minutes (189.1 on the old pair): its four extra kit MOSFETs a pair add 2560 equations and 11 to 13% to every iteration's device evaluation, with the same steps (runs/simulator_settings.md). Merging the fingers was tried and rejected, since it moved the write margin by 15 mV and read access by 1.7%. critical and checkerboard take a relative tolerance of 2e-3, and hold_colhalf runs its butterflies on a circuit of the lone cell, both validated (runs/simulator_settings.md), and power runs the trapezoidal method (1.5% more power than gear). CI on clean clones took 166.0 CPU-minutes and 2122 s on 276c3d2 and 177.1 CPU-minutes and 2323 s on 1d519e6, the same benches, with write_margin's trials doubled for R16. The drawn column periphery added 9% to a whole-macro run (342.8 against 314.1 s for one segment of critical, the finger devices of the three new leaves) and the array block's own checks about 3. The rail sag's row and the generator's fault now run the write margin's first trial alone (7.6 CPU-minutes of the fault fell to 0.5), setup_hold and array_write take the pattern decks' tolerances, hold_colhalf's column writes a 0.25 ns step limit and the model's macro read device bypass, each validated (runs/simulator_settings.md). CI on a clean clone of 4f95308, the drawn column periphery, took 175.9 CPU-minutes and 2423 s; the first run of the block, before these changes and on a slow machine (its pytest step 47.9 s against 29.7 to 37.5 s), took 251.7 in signoff's runs.
      - .ci/run log (README)
    * - D5
      - The routed controller's die was 60 x 60 um for about 240 um2 of cells.
@@ -291,14 +291,14 @@ and the benches were read again against what the block's own extraction gives.
      - Fix
      - Covered by
    * - A1
-     - The benches of signoff/inibit.toml simulate the extracted leaves with the array and macro levels as netlists, so the wires that the block script draws between leaves carry no load there. In the block's extraction RBL15 carries 18.52 fF of wiring against 15.03 fF in its sixteen pair shares and its buffer, since RBL's line over the generator and both drivers belongs to no leaf, and DL3 10.35 fF against 6.68 fF in its four buffers. The tristate buffer's estimates (2 fF on RBL, 4 fF on DL for each buffer, 16 fF a data line) left with its drawing, so read access at ss fell from 7.3307 to 7.2311 ns.
+     - The benches of signoff/inibit.toml simulate the extracted leaves with the array and macro levels as netlists, so the wires that the block script draws between leaves carry no load there. In the block's extraction RBL15 carries 18.52 fF of wiring against 15.03 fF in its sixteen pair shares and its buffer, since RBL's line over the generator and both drivers belongs to no leaf, and DL3 10.35 fF against 6.68 fF in its four buffers. The tristate buffer's estimates (2 fF on RBL, 4 fF on DL for each buffer, 16 fF a data line) left with its drawing, and read access at ss fell from 7.3307 to 7.2311 ns.
      - moderate
-     - None in the leaf benches. The extracted block carries every wire, and the array_write row simulates it at tt, ss and ff. The read access of the whole extracted macro, which takes the block's wires with it, comes with the drawn macro. The leaf benches' RBL is 3.5 fF (19%) and DL 3.7 fF (35%) short of the block's.
-     - array_write (signoff/array.toml); the block's extraction (build/signoff/array)
+     - The macro level, which is not drawn yet, adds each data line's measured wire, 3.7 fF, and the model's stage decks load their data lines alike; read access at ss is then 7.3148 ns. RBL stays 3.5 fF (19%) short of the block's in the leaf benches, since its wire lies inside the array level, whose netlist is the block's LVS schematic. The extracted block carries every wire, and the array_write row simulates it at tt, ss and ff; the read access of the whole extracted macro comes with the drawn macro.
+     - array_write (signoff/array.toml); read_access; the block's extraction (build/signoff/array)
    * - A2
-     - The tristate buffer's planted fault (its enable pMOS high-Vt) no longer failed read access once the buffer was drawn: 9.9858 ns against the 10 ns limit, in the first CI run of the block.
+     - The tristate buffer's planted fault (its enable pMOS high-Vt) no longer failed read access once the buffer was drawn: 9.9858 ns against the 10 ns limit in the first CI run of the block, with no wire on DL. Making the whole pull-up stack high-Vt, or the data pMOS standard-Vt, stops the read of 1 altogether (Q stays low), which signoff takes as an error and not as a caught fault.
      - moderate
-     - The fault now makes the whole pull-up stack high-Vt, in the schematic and in the layout (hvtp in place of the data pMOS's lvtn, and over the enable pMOS), the slip of drawing the core's implant over it. The read of 1 then fails outright at ss.
+     - The fault stays the enable pMOS high-Vt, in the schematic and in the layout (one hvtp rectangle). With the data line's measured wire the read of 1 takes 10.443 ns at ss, over the limit.
      - faults tsb_pullup_hvt and tsb_pullup_hvt_model (signoff/inibit.toml)
    * - A3
      - The assembly's own straps and vias had no planted fault, and the tile's fault sat in the pair.

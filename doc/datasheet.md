@@ -184,43 +184,55 @@ half-selected cell on a weak pull-up at sf. Every skew row runs at both.
 
 ## Figures
 
-From the `signoff run` of CI (`.ci/run` on a clean clone of commit 276c3d2,
-2026-12-25, SIGNOFF PASS), on the dense pair. Every transistor bench simulates the extracted pair
-and generator with the periphery as schematic with estimated wire loads, which
-is why signoff marks its figures "on the schematic". doc/figures.md lists
-every figure of that run by row and corner, with what it was simulated on.
+From the `signoff run` of CI (`.ci/run` on a clean clone of commit 4f95308,
+2026-12-25, SIGNOFF PASS), on the drawn array leaves. Every transistor bench
+simulates the extracted pair, generator, write driver, column wordline driver
+and tristate buffer, with the row and output periphery as schematic with
+estimated wire loads, which is why signoff marks its figures "on the
+schematic". doc/figures.md lists every figure of that run by row and corner,
+with what it was simulated on.
 
 | figure | value | condition | limit | simulated on |
 |---|---|---|---|---|
-| read access, CLK rise to Q | 7.33 ns | ss, 1.1 V, 0 C, far word (15, 3) | at most 10 ns | transistors |
-| read access of the model | 7.24 ns | ss, 1.1 V, 0 C | at most 10 ns (project row) | model |
-| model against transistors, read access | 1.01, 1.81, 1.34, 1.76 and 1.29 % | tt, ss, ff, sf, fs | at most 15 % | model and transistors |
-| write margin, low write bitline level, worse of the loaded and the quiet column | 213 mV at 0 C, 241 mV at 70 C | fs (slow nMOS, fast pMOS), 1.1 V | at least 120 mV | transistors |
-| write margin | 238 mV at 0 C, 385 mV at 70 C | sf (fast nMOS, slow pMOS), 1.1 V | at least 120 mV | transistors |
-| rail sag of a write | 104.6 to 117.9 mV | sf and fs, 1.1 V, 0 and 70 C | 100 to 250 mV (project row) | transistors |
-| column-half-selected hold margin, mean - 3 sigma over 50 samples | 202 mV at sf, 280 mV at fs | 1.1 V, 70 C | at least 100 mV | transistors |
+| read access, CLK rise to Q | 7.31 ns | ss, 1.1 V, 0 C, far word (15, 3) | at most 10 ns | transistors |
+| read access of the model | 7.34 ns | ss, 1.1 V, 0 C | at most 10 ns (project row) | model |
+| model against transistors, read access | 1.62, 1.09, 1.42, 1.67 and 1.27 % | tt, ss, ff, sf, fs | at most 15 % | model and transistors |
+| write margin, low write bitline level, worse of the loaded and the quiet column | 213 mV at 0 C, 238 mV at 70 C | fs (slow nMOS, fast pMOS), 1.1 V | at least 120 mV | transistors |
+| write margin | 232 mV at 0 C, 376 mV at 70 C | sf (fast nMOS, slow pMOS), 1.1 V | at least 120 mV | transistors |
+| rail sag of a write | 101.9 to 116.5 mV | sf and fs, 1.1 V, 0 and 70 C | 100 to 250 mV (project row) | transistors |
+| column-half-selected hold margin, mean - 3 sigma over 50 samples | 201 mV at sf, 279 mV at fs | 1.1 V, 70 C | at least 100 mV | transistors |
 | critical row and column | 0 wrong reads, 0 flips | every corner, two segments each | 0 | transistors |
 | setup 10 ns, hold 2 ns, routed controller | 0 errors | every corner, and ss at 1.0 V, 0 C | 0 (project rows) | transistors |
 | checkerboard and inverse | 0 errors | tt, 1.2 V, 27 C | 0 | transistors |
-| standby leakage of VDDA | 0.94 nA a bit | ff, 1.3 V, 70 C | at most 2 nA | transistors |
-| power, random reads and writes | 24.5 uW | tt, 1.2 V, 27 C, 25 MHz | at most 70 uW | transistors |
+| write of 1111 and 0000 into the far word of the extracted array block, every other cell checked | 0 wrong cells | tt, ss, ff | 0 (signoff/array.toml) | transistors, extracted block |
+| standby leakage of VDDA | 0.92 nA a bit | ff, 1.3 V, 70 C | at most 2 nA | transistors |
+| power, random reads and writes | 26.4 uW | tt, 1.2 V, 27 C, 25 MHz | at most 70 uW | transistors |
 | logic bench and reset test | 0 failures | Icarus, RTL and mapped controller | 0 | logic |
 | controller flow | setup slack 2.74 ns, hold slack 0.20 ns, 0 violations | kit Liberty, ss 1.28 V and ff 1.95 V, -40 C, 5% derate | at least 0, at least 0, 0 | routed controller |
 | checkerboard at 1.0 V (stretch) | 0 errors in all four segments | ss, 1.0 V, 0 C | 0 | transistors |
-| write margin at 0.9 V (stretch) | 70 mV | tt, 0.9 V, 27 C | at least 60 mV | transistors |
+| write margin at 0.9 V (stretch) | 72 mV | tt, 0.9 V, 27 C | at least 60 mV | transistors |
+
+Against the same run with the column periphery as schematic (commit 276c3d2),
+the write margin at sf fell by 6 to 9 mV, the lowest rail sag by 2.6 mV (fs,
+0 C), and power rose from 24.5 to 26.4 uW. Read access at ss went from 7.33 to
+7.31 ns: the buffer's 2 fF RBL estimate is gone, and the macro level now
+gives each data line the 3.7 fF of wire that the extracted block measures in
+place of the buffer's 16 fF estimate. RBL's own wire between the rows and the
+buffer, 3.5 fF on the block, is in no leaf, so these benches leave it out
+(doc/design_review.rst, A1).
 
 The read access at every corner comes from the model bench of the same run,
 which measures each stage of the read path and reads the far word on the
 whole macro after a read of the other value (runs/model_tacc.md has the
-stages):
+stages from an earlier run):
 
 | corner | transistors, read of 1 | transistors, read of 0 | model, slower read | error |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 2.94 ns | 3.25 ns | 3.26 ns | 1.01 % |
-| ss, 1.1 V, 0 C | 7.33 ns | 7.23 ns | 7.24 ns | 1.81 % |
-| ff, 1.3 V, 70 C | 1.67 ns | 2.04 ns | 2.06 ns | 1.34 % |
-| sf, 1.1 V, 70 C | 4.04 ns | 3.94 ns | 3.97 ns | 1.76 % |
-| fs, 1.1 V, 70 C | 3.34 ns | 4.63 ns | 4.69 ns | 1.29 % |
+| tt, 1.2 V, 27 C | 2.95 ns | 3.34 ns | 3.31 ns | 1.62 % |
+| ss, 1.1 V, 0 C | 7.14 ns | 7.31 ns | 7.34 ns | 1.09 % |
+| ff, 1.3 V, 70 C | 1.68 ns | 2.12 ns | 2.09 ns | 1.42 % |
+| sf, 1.1 V, 70 C | 4.03 ns | 3.98 ns | 4.03 ns | 1.67 % |
+| fs, 1.1 V, 70 C | 3.33 ns | 4.72 ns | 4.78 ns | 1.27 % |
 
 The 1.0 V checkerboard passes since the read path was made faster for the
 read access at ss (doc/failures.md).

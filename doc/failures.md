@@ -142,3 +142,18 @@ Each entry is a failure met while the first cut was brought up, with its cause a
 - Two vias at one spot. In the first DRC of the block on stand-in leaves, KLayout found via.2 at the supply spines where two leaves share a rail across their edge (the write driver's and the column wordline driver's VDD, the column wordline driver's and the buffer's VSS), since each leaf's half rail got its own via. The block script now merges rails that touch before it drops the spine's vias.
 - The write driver's p and n implants stopped 0.125 um above its bottom edge, where the column wordline driver keeps its own 0.19 um (half the implant spacing) below its top. A DRC of the two stacked showed it before the block was built, and the write driver's p row moved up, which set part of its 3.215 um height.
 - The tristate buffer's RBL met2 ran 0.07 um past its top edge into the driver above, so signoff gave its area as 32.548 um2 for a 5.15 x 6.25 um box (32.19 um2) in the first CI run of the block. The line now ends at the edge, where the block's RBL line overlaps it.
+
+## The tristate buffer's fault passed once the buffer was drawn
+
+- Seen in: the first CI run of the drawn block (commit 153e851). The planted fault that makes the buffer's enable pMOS high-Vt gave read access of 9.9858 ns at ss against the 10 ns limit, so neither read_access nor the model's row caught it.
+- Cause: the drawn buffer lost its wire estimates (16 fF on each data line), and its leaf netlist holds only its own share of DL, so the leaf benches read 0.1 ns faster than before and the fault's read fell 14 ps under the limit.
+- Tried: making the whole pull-up stack high-Vt, or the data pMOS standard-Vt, in schematic and layout. Both stop the read of 1 altogether at ss (Q stays low, the keeper wins), which signoff takes as an error of the run and not as a caught fault. Narrowing the enable pMOS in the layout script broke the strip's LVS and was dropped.
+- Fix: the macro level adds each data line's wire as the extracted block measures it (3.7 fF a bit over the four buffers' shares), and the model's stage decks load their data lines alike. The fault is the enable pMOS high-Vt again, and it reads in 10.443 ns on read_access and 10.373 ns on the model at ss (scratch runs on commit 4f95308 with the patch applied).
+
+## CI's CPU time with the drawn column periphery
+
+- Seen in: the first CI run of the drawn block (commit 153e851): 251.7 CPU-minutes in signoff's runs against 170.6 on 1d519e6, with every bench longer (critical 70.3 from 45.6, checkerboard 78.1 from 56.7, write_margin 14.3 from 7.8). Its pytest step, which simulates nothing, took 47.9 s against 29.7 and 35.6 s before, so much of the rise was a slow machine. A second run (b9e8153) gave 194.2 in signoff's runs before it stopped on the tristate buffer's faults.
+- Cause, measured apart from the machine: the extracted write driver, column wordline driver and tristate buffer hold 128 more kit MOSFETs than their schematics (their wide devices are drawn in fingers), which made one segment of critical 9% longer (342.8 against 314.1 s), and the array block adds its own checks and row.
+- Tried and not taken: a 2 ns step limit for read_access (the access time moved by 3%), and the trapezoidal method for write_margin (the sag came within 1 mV of its row's floor) and for hold_colhalf (10% for a margin that moved up). runs/simulator_settings.md has the figures.
+- Fix: the rail sag's row has its own bench, write_margin's first trial alone, so the generator's fault runs no bisection (0.5 CPU-minutes against 7.6). setup_hold and array_write take the tolerances of the pattern decks, hold_colhalf's column writes a 0.25 ns step limit, and the model's macro read device bypass, each validated.
+- Result: CI on a clean clone of 4f95308 took 2423 s and 175.9 CPU-minutes in all, SIGNOFF PASS for both configurations.
