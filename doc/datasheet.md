@@ -241,7 +241,8 @@ read access at ss (doc/failures.md).
 
 `make plots` runs the three benches behind these plots and draws them with
 tools/plot_datasheet.py. The ones below were made on commit 0ab8819 (the dense pair, extracted,
-with the periphery as schematic), and their captions take the figures of that run.
+with the periphery as schematic), and their captions take the figures of that run. They were not
+redrawn on the drawn column periphery; the figures above give that run's values.
 
 ![Butterflies of a column-half-selected cell on the sagged rail, sf](butterfly.png)
 
