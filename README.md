@@ -168,8 +168,9 @@ time as there are cores or 3.6 GB of available memory, whichever is fewer
 on a clean clone of commit 4f95308 with an empty HOME and nothing else running
 (SIGNOFF PASS for both configurations, the figures above), took 2423 s on 8
 cores and 175.9 CPU-minutes in all (bash's `times` over everything `.ci/run`
-started), inside the 200 CPU-minutes that CI may take. Two runs of one tree
-here have differed by about 7%, and the machine's speed drifts more than that:
+started), inside the 200 CPU-minutes that CI may take. A second run on
+1b1303d, which changes only documents, passed too in 2258 s and 184.7
+CPU-minutes. Two runs of one tree here have differed by up to 7%, and the machine's speed drifts more than that:
 the first CI run of the drawn block (153e851) took 251.7 CPU-minutes in
 signoff's runs while its pytest step, which simulates nothing, took 47.9 s
 against 29.7 to 37.5 s in the others. signoff's runs, by bench in CPU-minutes:
