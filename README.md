@@ -48,6 +48,8 @@ the column wordline driver and the tristate buffer) are simulated from their
 extracted netlists in every bench; the row and output periphery (row drivers,
 predecoders, window gate, data outputs) is still schematic with estimated wire
 loads, which is why signoff marks each transistor figure "on the schematic".
+The power row's run makes 24 random reads and writes into an array that
+starts at all 1s, so 11 of its 12 reads return 1111.
 doc/figures.md gives every figure of the run by corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

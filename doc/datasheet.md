@@ -206,11 +206,14 @@ with what it was simulated on.
 | checkerboard and inverse | 0 errors | tt, 1.2 V, 27 C | 0 | transistors |
 | write of 1111 and 0000 into the far word of the extracted array block, every other cell checked | 0 wrong cells | tt, ss, ff | 0 (signoff/array.toml) | transistors, extracted block |
 | standby leakage of VDDA | 0.92 nA a bit | ff, 1.3 V, 70 C | at most 2 nA | transistors |
-| power, random reads and writes | 26.4 uW | tt, 1.2 V, 27 C, 25 MHz | at most 70 uW | transistors |
+| power, random reads and writes | 26.4 uW | tt, 1.2 V, 27 C, 25 MHz, 24 random reads and writes into an array that starts at all 1s (11 of the 12 reads return 1111) | at most 70 uW | transistors |
 | logic bench and reset test | 0 failures | Icarus, RTL and mapped controller | 0 | logic |
 | controller flow | setup slack 2.74 ns, hold slack 0.20 ns, 0 violations | kit Liberty, ss 1.28 V and ff 1.95 V, -40 C, 5% derate | at least 0, at least 0, 0 | routed controller |
 | checkerboard at 1.0 V (stretch) | 0 errors in all four segments | ss, 1.0 V, 0 C | 0 | transistors |
 | write margin at 0.9 V (stretch) | 72 mV | tt, 0.9 V, 27 C | at least 60 mV | transistors |
+
+Reads of random data swing the read bitlines, the data lines and Q, which the
+power run hardly does, so random data draws more power than its figure.
 
 Against the same run with the column periphery as schematic (commit 276c3d2),
 the write margin at sf fell by 6 to 9 mV, the lowest rail sag by 2.6 mV (fs,
