@@ -166,13 +166,18 @@ off. SIGNOFF OPEN means that every failed item stands on `signoff/pending`.
 
 A whole-macro ngspice run holds about 3.3 GB, so `make test` runs as many at a
 time as there are cores or 3.6 GB of available memory, whichever is fewer
-(`JOBS`), and prints the CPU time of each bench at the end. The last CI run,
-on a clean clone of commit 4f95308 with an empty HOME and nothing else running
-(SIGNOFF PASS for both configurations, the figures above), took 2423 s on 8
+(`JOBS`), and prints the CPU time of each bench at the end. The CI run of the
+figures above, on a clean clone of commit 4f95308 with an empty HOME and nothing else running
+(SIGNOFF PASS for both configurations), took 2423 s on 8
 cores and 175.9 CPU-minutes in all (bash's `times` over everything `.ci/run`
 started), inside the 200 CPU-minutes that CI may take. A second run on
 1b1303d, which changes only documents, passed too in 2258 s and 184.7
-CPU-minutes. Two runs of one tree here have differed by up to 7%, and the machine's speed drifts more than that:
+CPU-minutes. A third, on dcf59a4, which also changes only documents, passed
+in 2441 s but took 200.8 CPU-minutes, 0.8 over the 200 that CI may take:
+checkerboard took 68.5 and critical 57.5 CPU-minutes with the decks of
+4f95308, and its pytest step 32.5 s. Three runs of one tree here have
+differed by up to 14%, so CI's time has no margin under the budget, and the
+machine's speed drifts more than that:
 the first CI run of the drawn block (153e851) took 251.7 CPU-minutes in
 signoff's runs while its pytest step, which simulates nothing, took 47.9 s
 against 29.7 to 37.5 s in the others. signoff's runs, by bench in CPU-minutes:
