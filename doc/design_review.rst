@@ -217,7 +217,7 @@ Review of the last two landings
 -------------------------------
 
 The read port's widening, the mismatch runs and the crossings were read again once they had landed, and
-two findings of the plan's own review (D3 and D5) were taken up with the dense pair. R14 to R17 came
+two findings of the plan's own review (D3 and D5) were taken up with the dense pair. R14 to R16 came
 from reading the dense pair's figures against the datasheet and its benches.
 
 .. list-table::
@@ -265,7 +265,7 @@ from reading the dense pair's figures against the datasheet and its benches.
      - write_margin bisects over both backgrounds and reports the worse, and the sag stays that of the loaded one. The row is still met: its worst is 212.7 mV at fs, 0 C in CI on 276c3d2, where it was 240.6 mV at sf, 0 C over the loaded background alone. The mismatch runs of runs/mc_fs.md and runs/mc_sf.md were made before this. 50 samples at 0 C over both backgrounds give mean - 3 sigma 133.2 mV at fs and 137.7 mV at sf (runs/mc_write_quiet.md), against 164.6 and 141.5 mV over the loaded background alone, so the aim of 120 mV still holds; the 70 C points were not rerun.
      - write_margin at sf and fs; tests/test_write_trip.py; runs/mc_write_quiet.md
    * - R17
-     - The datasheet gave the power figure as one of random data, but the run's array starts at all 1s and 11 of its 12 reads return 1111.
+     - Read against its case, the power run's array starts at all 1s and 11 of its 12 reads return 1111; the datasheet gave it as random data.
      - minor
      - The datasheet and README name the run's condition.
      - power at tt
