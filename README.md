@@ -172,12 +172,13 @@ figures above, on a clean clone of commit 4f95308 with an empty HOME and nothing
 cores and 175.9 CPU-minutes in all (bash's `times` over everything `.ci/run`
 started), inside the 200 CPU-minutes that CI may take. A second run on
 1b1303d, which changes only documents, passed too in 2258 s and 184.7
-CPU-minutes. A third, on dcf59a4, which also changes only documents, passed
-in 2441 s but took 200.8 CPU-minutes, 0.8 over the 200 that CI may take:
-checkerboard took 68.5 and critical 57.5 CPU-minutes with the decks of
-4f95308, and its pytest step 32.5 s. Three runs of one tree here have
-differed by up to 14%, so CI's time has no margin under the budget, and the
-machine's speed drifts more than that:
+CPU-minutes. Two more runs on commits that change only documents passed with
+the same figures but over the 200 CPU-minutes that CI may take: dcf59a4 in
+2441 s and 200.8 CPU-minutes (checkerboard 68.5, critical 57.5, pytest
+32.5 s), b531ac9 in 2579 s and 214.2 CPU-minutes (checkerboard 74.1,
+critical 58.3, pytest 36.2 s). Four runs of one set of decks here have
+differed by up to 22%, so CI does not hold the budget on this machine as it
+runs now, and the machine's speed drifts more than that:
 the first CI run of the drawn block (153e851) took 251.7 CPU-minutes in
 signoff's runs while its pytest step, which simulates nothing, took 47.9 s
 against 29.7 to 37.5 s in the others. signoff's runs, by bench in CPU-minutes:
